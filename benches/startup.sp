@@ -30,7 +30,7 @@ VSENSE out load 0
 * PUMP CURRENT SENSE
 * One UP and one DN unit with their cascodes, gates copied from the core's lines and
 * drains held at mid supply, read the current that the bias and the filters set.
-BUPG senseupg 0 V = v(xdut.xpump.xcore.upg)
+BUPG senseupg 0 V = v(xdut.xpump.upg)
 BVCP sensevcp 0 V = v(xdut.xpump.vcp)
 BVBN sensevbn 0 V = v(xdut.xpump.vbn)
 BVCN sensevcn 0 V = v(xdut.xpump.vcn)

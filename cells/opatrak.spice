@@ -1,24 +1,27 @@
 .subckt opatrak VDD VSS IREF UP DN OUT
-XPUMP VDD VSS IREF UP DN OUT REP REP IDLE IDLE opatrak_open
+XPUMP VDD VSS IREF UP DN OUT OUT REP REP IDLE IDLE opatrak_open
 .ends opatrak
 
-* The pump with its two feedback paths brought out as pin pairs, so that a loop-gain
-* probe can be placed in either one: REP (replica drain, with C_C) against REPS (the
-* amplifier's sense gate), and IDLE (the idle net and its load) against DRIVE (the
-* buffer's output). opatrak ties each pair.
-.subckt opatrak_open VDD VSS IREF UP DN OUT REP REPS IDLE DRIVE
+* The pump with its probe points brought out as pin pairs: OUTD (the DN side's output
+* drains) against OUT, so that a bench can sense each side's output current; REP (replica
+* drain, with C_C) against REPS (the amplifier's sense gate), and IDLE (the idle net and
+* its load) against DRIVE (the buffer's output), for the loop-gain probes. opatrak ties
+* each pair.
+.subckt opatrak_open VDD VSS IREF UP DN OUT OUTD REP REPS IDLE DRIVE
 
 * BLOCKS
 XBIAS VDD VSS IREF VBN VCN VCP VBPA VDIO opatrak_bias
-XCORE VDD VSS VBN VCN VCP UPR UPN UPI DNP DNI OUT IDLE REP opatrak_core
+XCORE VDD VSS VBN VCN VCP UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUT OUTD IDLE REP opatrak_core
+XFILTER VDD VSS UPR UPG IDLE opatrak_filter
 XAMP VDD VSS IREF VBPA VCN VCP VDIO REPS OUT REP UPR opatrak_replica_amp
 XBUF VDD VSS IREF VBPA VCN VCP OUT IDLE DRIVE opatrak_buffer
-XDRV VDD VSS UP DN UPN UPI DNP DNI opatrak_driver
+XDRV VDD VSS UP DN UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B opatrak_driver
 
 * WIRE LOADS
 Cw_OUT OUT VSS 50f
 Cw_IDLE IDLE VSS 50f
 Cw_UPR UPR VSS 20f
+Cw_UPG UPG VSS 20f
 Cw_REP REP VSS 20f
 Cw_IREF IREF VSS 20f
 Cw_VBN VBN VSS 20f
@@ -26,9 +29,13 @@ Cw_VCN VCN VSS 20f
 Cw_VCP VCP VSS 20f
 Cw_VBPA VBPA VSS 20f
 Cw_VDIO VDIO VSS 20f
-Cw_UPN UPN VSS 10f
-Cw_UPI UPI VSS 10f
-Cw_DNP DNP VSS 10f
-Cw_DNI DNI VSS 10f
+Cw_UPN_A UPN_A VSS 10f
+Cw_UPI_A UPI_A VSS 10f
+Cw_UPN_B UPN_B VSS 10f
+Cw_UPI_B UPI_B VSS 10f
+Cw_DNP_A DNP_A VSS 10f
+Cw_DNI_A DNI_A VSS 10f
+Cw_DNP_B DNP_B VSS 10f
+Cw_DNI_B DNI_B VSS 10f
 
 .ends opatrak_open
