@@ -1,17 +1,17 @@
 .subckt opatrak VDD VSS IREF UP DN OUT
-XPUMP VDD VSS IREF UP DN OUT OUT REP REP IDLE IDLE opatrak_open
+XPUMP VDD VSS IREF UP DN OUT OUT OUT REP REP IDLE IDLE opatrak_open
 .ends opatrak
 
-* The pump with its probe points brought out as pin pairs: OUTD (the DN side's output
-* drains) against OUT, so that a bench can sense each side's output current; REP (replica
+* The pump with its probe points brought out as pins: OUTU and OUTD (the UP and DN output
+* drains) beside OUT, so that a bench can sense each side's output current; REP (replica
 * drain, with C_C) against REPS (the amplifier's sense gate), and IDLE (the idle net and
 * its load) against DRIVE (the buffer's output), for the loop-gain probes. opatrak ties
-* each pair.
-.subckt opatrak_open VDD VSS IREF UP DN OUT OUTD REP REPS IDLE DRIVE
+* each group.
+.subckt opatrak_open VDD VSS IREF UP DN OUT OUTU OUTD REP REPS IDLE DRIVE
 
 * BLOCKS
 XBIAS VDD VSS IREF VBN VCN VCP VBPA VDIO opatrak_bias
-XCORE VDD VSS VBN VCN VCP UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUT OUTD IDLE REP opatrak_core
+XCORE VDD VSS VBN VCN VCP UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUTU OUTD IDLE REP opatrak_core
 XFILTER VDD VSS UPR UPG IDLE opatrak_filter
 XAMP VDD VSS IREF VBPA VCN VCP VDIO REPS OUT REP UPR opatrak_replica_amp
 XBUF VDD VSS IREF VBPA VCN VCP OUT IDLE DRIVE opatrak_buffer

@@ -8,9 +8,6 @@ XMUSOA suoa UPN_A jua VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45
 XMUSIA suia UPI_A jua VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMUCOA OUTU VCP suoa VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ holds suoa whatever OUT does
 XMUCIA IDLE VCP suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Cw_jua jua VSS 20f
-Cw_suoa suoa VSS 10f
-Cw_suia suia VSS 10f
 
 * UP GROUP B
 XMUB1 jub UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
@@ -19,9 +16,6 @@ XMUSOB suob UPN_B jub VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45
 XMUSIB suib UPI_B jub VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMUCOB OUTU VCP suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMUCIB IDLE VCP suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Cw_jub jub VSS 20f
-Cw_suob suob VSS 10f
-Cw_suib suib VSS 10f
 
 * DN GROUP A
 XMDA1 jda VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA; L 5 for flicker and matching
@@ -30,9 +24,6 @@ XMDSOA sdoa DNP_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 XMDSIA sdia DNI_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMDCOA OUTD VCN sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holds sdoa whatever OUT does
 XMDCIA IDLE VCN sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Cw_jda jda VSS 20f
-Cw_sdoa sdoa VSS 10f
-Cw_sdia sdia VSS 10f
 
 * DN GROUP B
 XMDB1 jdb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -41,9 +32,6 @@ XMDSOB sdob DNP_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 XMDSIB sdib DNI_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMDCOB OUTD VCN sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDCIB IDLE VCN sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Cw_jdb jdb VSS 20f
-Cw_sdob sdob VSS 10f
-Cw_sdib sdib VSS 10f
 
 * REPLICA
 * One unit of each side, its switch held on and its cascode at half a group's width, so
