@@ -216,28 +216,33 @@ proc bench_charge {folder} {
     figure idle_out_mv [expr {1e3 * [largest_magnitude $offsets]}]
 }
 
-# function: cycle k of the window has the phase error sign * phase * (-1)^k.
+# function: window k of the run holds cycles of one sign of phase error, sign * (-1)^k,
+# and its tail. A window of one cycle is the alternating form.
 proc bench_function {folder} {
-    set params [read_params $folder/function.par start period cycles phase sign]
+    set params [read_params $folder/function.par start window cycles windows phase sign]
     set table [read_table $folder/function.dat current]
     dict with params {}
-    if {$cycles < 2 || $cycles % 2} { fail "function.par: cycles must be even and 2 or more" }
+    if {![string is integer -strict $cycles] || $cycles < 1} { fail "function.par: cycles must be a whole number, 1 or more" }
+    if {![string is integer -strict $windows] || $windows < 2 || $windows % 2} { fail "function.par: windows must be even and 2 or more" }
+    if {$window <= 0 || $phase <= 0} { fail "function.par: window and phase must be positive" }
+    if {$sign != 1 && $sign != -1} { fail "function.par: sign must be 1 or -1" }
     set times [dict get $table scale]
+    set currents [dict get $table current]
     set leading 0.0
     set lagging 0.0
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set begin [expr {$start + $cycle * $period}]
-        set charge [integrate $times [dict get $table current] $begin [expr {$begin + $period}]]
-        if {($cycle % 2 == 0) == ($sign > 0)} {
+    for {set index 0} {$index < $windows} {incr index} {
+        set begin [expr {$start + $index * $window}]
+        set charge [integrate $times $currents $begin [expr {$begin + $window}]]
+        if {($index % 2 == 0) == ($sign > 0)} {
             set leading [expr {$leading + $charge}]
         } else {
             set lagging [expr {$lagging + $charge}]
         }
     }
-    set pairs [expr {$cycles / 2}]
-    figure q_lead_fc [expr {1e15 * $leading / $pairs}]
-    figure q_lag_fc [expr {1e15 * $lagging / $pairs}]
-    figure gain_ua [expr {1e6 * ($leading - $lagging) / $pairs / (2.0 * $phase)}]
+    set count [expr {$windows / 2 * $cycles}]
+    figure q_lead_fc [expr {1e15 * $leading / $count}]
+    figure q_lag_fc [expr {1e15 * $lagging / $count}]
+    figure gain_ua [expr {1e6 * ($leading - $lagging) / $count / (2.0 * $phase)}]
 }
 
 # Loop gain from a series voltage probe Vi (from the loop's input b to its output a, with

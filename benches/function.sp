@@ -1,5 +1,7 @@
-* Opatrak function: +1 ns and -1 ns of phase error in turn on the loop filter
+* Opatrak function: a train of leading and a train of lagging phase error on the loop filter
 .param vpos=0.5
+.param phase=1n width=1n
+.csparam phase={phase}
 .include ../cells/opatrak.spice
 .include load.inc
 
@@ -9,19 +11,30 @@ IREF vdd iref 20u
 RREF vdd iref 10meg
 
 * PHASE DETECTOR PULSES
-* Even cycles lead by 1 ns (UP 2 ns, DN 1 ns), odd cycles lag by 1 ns, and both pulses of
-* a cycle end together at 4 ns into it, as the detector's reset does. Two sources in
-* series make each input's alternating pattern.
-VUPLEAD uplead 0 pulse(0 {vdd} 2n 100p 100p 1.9n 20n)
-VUPLAG upsource uplead pulse(0 {vdd} 13n 100p 100p 0.9n 20n)
+* Every 160 ns, four 100 MHz cycles leading by phase and, from 80 ns, four lagging, each
+* train followed by 40 ns without pulses. The shorter pulse is width wide at 50 %, and
+* both pulses of a cycle end together at 4 ns into it, as the detector's reset does.
+VLONG long 0 pulse(0 1 {4n - width - phase - 50p} 100p 100p {width + phase - 100p} 10n)
+VSHORT short 0 pulse(0 1 {4n - width - 50p} 100p 100p {width - 100p} 10n)
+VLEAD lead 0 pulse(0 1 0 1p 1p 40n 160n)
+VLAG lag 0 pulse(0 1 80n 1p 1p 40n 160n)
+BUP upsource 0 V = {vdd} * (v(lead) * v(long) + v(lag) * v(short))
+BDN dnsource 0 V = {vdd} * (v(lead) * v(short) + v(lag) * v(long))
 RUP upsource up 1k
-VDNLEAD dnlead 0 pulse(0 {vdd} 3n 100p 100p 0.9n 20n)
-VDNLAG dnsource dnlead pulse(0 {vdd} 12n 100p 100p 1.9n 20n)
 RDN dnsource dn 1k
 
 XDUT vdd 0 iref up dn out opatrak
 VSENSE out load 0
 .ic v(out)={0.5+vpos*(vdd-1)} v(filter)={0.5+vpos*(vdd-1)}
+
+* FILTER RESTORED IN EACH TAIL
+* The filter capacitor is switched to the set point from 40 ns to 70 ns of each 80 ns
+* window, so that OUT ends every window where it began. Otherwise the charge left on the
+* pump's own output capacitance counts as lost, 1.8 % of the gain for 200 fF.
+VSET setpoint 0 {0.5+vpos*(vdd-1)}
+VRESTORE restore 0 pulse(0 1 40n 1p 1p 30n 80n)
+SRESTORE filter setpoint restore 0 restoring
+.model restoring sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control
 set wr_singlescale
@@ -29,17 +42,19 @@ set wr_vecnames
 save i(vsense)
 shell rm -f function.dat function.par
 
-* 12 cycles, the last 8 measured
 * Gear integration, since the trapezoidal rule rings from point to point on the filter
 * nodes and on OUT's current, by up to 1 % of the sensed current
 option method=gear
-tran 10p 121n 0 20p
+* The first pair of trains is not measured. Taken from the operating point, it read up
+* to 1.4 uA off the pairs after it, which agree within 0.01 uA.
+tran 10p 321n 0 20p
 let current = i(vsense)
 wrdata function.dat current
-echo "start = 40e-9" > function.par
-echo "period = 10e-9" >> function.par
-echo "cycles = 8" >> function.par
-echo "phase = 1e-9" >> function.par
+echo "start = 160e-9" > function.par
+echo "window = 80e-9" >> function.par
+echo "cycles = 4" >> function.par
+echo "windows = 2" >> function.par
+echo "phase = $&phase" >> function.par
 echo "sign = 1" >> function.par
 .endc
 .end
