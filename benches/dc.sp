@@ -39,9 +39,12 @@ let idle = v(xdut.idle)
 wrdata dc_up.dat out current idle
 let supply = v(vdd)[0]
 let upper = supply - 0.5
+let reach = supply - 0.4
 echo "vdd = $&supply" > dc.par
 echo "lo = 0.5" >> dc.par
 echo "hi = $&upper" >> dc.par
+echo "headroom_lo = 0.4" >> dc.par
+echo "headroom_hi = $&reach" >> dc.par
 
 alterparam upon=0
 alterparam dnon=1

@@ -157,6 +157,9 @@ proc currents {folder} {
 
 proc bench_dc {folder} {
     lassign [currents $folder] params up down
+    foreach name {headroom_lo headroom_hi} {
+        if {![dict exists $params $name]} { fail "$folder/dc.par has no $name" }
+    }
     set lo [dict get $params lo]
     set hi [dict get $params hi]
     set points {}
@@ -184,10 +187,37 @@ proc bench_dc {folder} {
             if {$out >= $lo && $out <= $hi} { lappend offsets [expr {$idle - $out}] }
         }
     }
+    set headroom [headroom $params $up $down]
     figure mismatch_pct $mismatch
     figure current_min_ua [expr {1e6 * $lowest}]
     figure current_max_ua [expr {1e6 * $highest}]
     figure idle_out_mv [expr {1e3 * [largest_magnitude $offsets]}]
+    figure headroom_pct $headroom
+}
+
+# Largest change of either current from its own value at VDD/2, in percent of that value,
+# over OUT from headroom_lo to headroom_hi.
+proc headroom {params up down} {
+    set lo [dict get $params headroom_lo]
+    set hi [dict get $params headroom_hi]
+    set middle [expr {0.5 * [dict get $params vdd]}]
+    if {$lo >= $middle || $hi <= $middle} { fail "dc.par: VDD/2 is not between headroom_lo and headroom_hi" }
+    set worst 0.0
+    foreach table [list $up $down] {
+        set outs [dict get $table out]
+        set currents [dict get $table current]
+        set reference [interpolate $outs $currents $middle]
+        if {$reference <= 0} { fail "no pump current at OUT = $middle V" }
+        set points [list $lo $hi]
+        foreach out $outs {
+            if {$out > $lo && $out < $hi} { lappend points $out }
+        }
+        foreach out $points {
+            set change [expr {100.0 * abs([interpolate $outs $currents $out] - $reference) / $reference}]
+            set worst [expr {max($worst, $change)}]
+        }
+    }
+    return $worst
 }
 
 proc bench_ratio {folder} {

@@ -1,8 +1,9 @@
-* Known answer: UP rising 2 % per volt about 100 uA at 0.9 V against a flat 100 uA DN: 0.803 % at 0.5 V, 99.2 uA there and 100.8 uA at 1.3 V
+* Known answer: UP rising 2 % per volt about 100 uA at 0.9 V against a flat 100 uA DN: 0.803 % at 0.5 V, 99.2 uA there and 100.8 uA at 1.3 V, and 1 % off its 100 uA at VDD/2 at both 0.4 V and 1.4 V
 * expect dc mismatch_pct 0.8032 0.002
 * expect dc current_min_ua 99.2 0.01
 * expect dc current_max_ua 100.8 0.01
 * expect dc idle_out_mv 2 0.01
+* expect dc headroom_pct 1 0.005
 .param upon=1 dnon=0
 .param lo=0.3 hi=1.5
 VDD vdd 0 1.8
@@ -28,6 +29,8 @@ wrdata dc_up.dat out current idle
 echo "vdd = 1.8" > dc.par
 echo "lo = 0.5" >> dc.par
 echo "hi = 1.3" >> dc.par
+echo "headroom_lo = 0.4" >> dc.par
+echo "headroom_hi = 1.4" >> dc.par
 alterparam upon=0
 alterparam dnon=1
 reset
