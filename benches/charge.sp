@@ -1,5 +1,6 @@
-* Opatrak charge: equal 1 ns UP and DN pulses at 100 MHz on the loop filter
+* Opatrak charge: equal UP and DN pulses at 100 MHz on the loop filter
 .param vpos=0.5
+.param width=1n
 .include ../cells/opatrak.spice
 .include load.inc
 
@@ -9,36 +10,54 @@ IREF vdd iref 20u
 RREF vdd iref 10meg
 
 * PULSES
-* 1 ns wide at 50 %, 100 ps edges, both from 2 ns into each 10 ns cycle
-VUP upsource 0 pulse(0 {vdd} 2n 100p 100p 0.9n 10n)
+* width wide at 50 %, 100 ps edges, both from 2 ns into each 10 ns cycle. Both inputs are
+* held high until 0.55 ns, so that the operating point gives each side's settled on-level
+* with OUT at its set point.
+VUP uppulse 0 pulse(0 {vdd} 2n 100p 100p {width - 100p} 10n)
+VUPHOLD upsource uppulse pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 RUP upsource up 1k
-VDN dnsource 0 pulse(0 {vdd} 2n 100p 100p 0.9n 10n)
+VDN dnpulse 0 pulse(0 {vdd} 2n 100p 100p {width - 100p} 10n)
+VDNHOLD dnsource dnpulse pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 RDN dnsource dn 1k
 
-XDUT vdd 0 iref up dn out opatrak
+* SIDE CURRENT SENSES
+* i(vsenseup) is UP's current into OUT, i(vsensedn) DN's current out of OUT.
+XDUT vdd 0 iref up dn out outu outd rep rep idle idle opatrak_open
+VSENSEUP outu out 0
+VSENSEDN out outd 0
 VSENSE out load 0
 .ic v(out)={0.5+vpos*(vdd-1)} v(filter)={0.5+vpos*(vdd-1)}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsense) i(vdd) v(out) v(xdut.idle) v(vdd)
+save i(vsense) i(vdd) i(vsenseup) i(vsensedn) v(out) v(idle) v(up) v(dn) v(vdd)
 shell rm -f charge.dat charge.par
 
-* 20 cycles, the last 10 integrated
+* 20 cycles, the last 10 measured
 * Gear integration, since the trapezoidal rule rings from point to point on the filter
-* nodes and on OUT's current, by up to 1 % of the sensed current
+* nodes and on OUT's current, by up to 1 % of the sensed current. Steps of 10 ps at most
+* put the edge times within 0.5 ps of a run with 5 ps steps.
 option method=gear
-tran 10p 201n 0 20p
+tran 10p 201n 0 10p
 let current = i(vsense)
 let supply = i(vdd)
 let out = v(out)
-let idle = v(xdut.idle)
-wrdata charge.dat current supply out idle
+let idle = v(idle)
+let upcurrent = i(vsenseup)
+let dncurrent = i(vsensedn)
+let uppin = v(up)
+let dnpin = v(dn)
+wrdata charge.dat current supply out idle upcurrent dncurrent uppin dnpin
 let level = v(vdd)[0]
+let uplevel = upcurrent[0]
+let dnlevel = dncurrent[0]
 echo "vdd = $&level" > charge.par
 echo "start = 100e-9" >> charge.par
 echo "stop = 200e-9" >> charge.par
 echo "cycles = 10" >> charge.par
+echo "period = 10e-9" >> charge.par
+echo "up_level = $&uplevel" >> charge.par
+echo "dn_level = $&dnlevel" >> charge.par
 .endc
 .end

@@ -137,6 +137,58 @@ proc settling_time {times values target tolerance start} {
     return [expr {$settled - $start}]
 }
 
+# Times at which the values cross level, as {time direction} pairs in order, with 1 for a
+# rise and -1 for a fall. A value equal to level counts as above it.
+proc crossings {times values level} {
+    set found {}
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && ($previous_value < $level) != ($value < $level)} {
+            set crossing [expr {$previous_time + ($level - $previous_value) / ($value - $previous_value) * ($time - $previous_time)}]
+            lappend found $crossing [expr {$value < $level ? -1 : 1}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $found
+}
+
+# The pulses of one side whose pin rises from start to stop, each as the pin's rise and
+# fall and the current's rise and fall through their levels. The current's rise is the
+# first after the pin's, and its fall the first after both the pin's fall and its own
+# rise, each before the pin rises again.
+proc switching {side times pins currents pin_level current_level start stop} {
+    set pin_edges [crossings $times $pins $pin_level]
+    set current_edges [crossings $times $currents $current_level]
+    set rises {}
+    set falls {}
+    foreach {time direction} $pin_edges {
+        if {$direction > 0} { lappend rises $time } elseif {[llength $rises]} { lappend falls $time }
+    }
+    set pulses {}
+    set end [lindex $times end]
+    foreach rise $rises fall $falls next [lrange $rises 1 end] {
+        if {$rise < $start || $rise >= $stop} continue
+        if {$fall eq ""} { fail "the $side pin rises at $rise s and never falls" }
+        if {$next eq ""} { set next $end }
+        set current_on ""
+        set current_off ""
+        foreach {time direction} $current_edges {
+            if {$time >= $next} break
+            if {$current_on eq ""} {
+                if {$direction > 0 && $time >= $rise} { set current_on $time }
+            } elseif {$direction < 0 && $time >= $fall} {
+                set current_off $time
+                break
+            }
+        }
+        if {$current_on eq ""} { fail "the $side current never reaches half its on-level in the pulse from $rise s" }
+        if {$current_off eq ""} { fail "the $side current never falls through half its on-level after the pulse from $rise s" }
+        lappend pulses [list $rise $fall $current_on $current_off]
+    }
+    return $pulses
+}
+
 proc figure {name value {note ""}} {
     puts [string trimright [format "%s = %.6g %s" $name $value $note]]
 }
@@ -230,20 +282,77 @@ proc bench_ratio {folder} {
     figure error_pct [expr {100.0 * ($up_current - $down_current) / $mean}]
 }
 
+# charge: each side's output current against its own pin, and OUT's ripple, besides the
+# net charge and power
 proc bench_charge {folder} {
-    set params [read_params $folder/charge.par vdd start stop cycles]
-    set table [read_table $folder/charge.dat current supply out idle]
+    set params [read_params $folder/charge.par vdd start stop cycles period up_level dn_level]
+    set table [read_table $folder/charge.dat current supply out idle upcurrent dncurrent uppin dnpin]
     dict with params {}
+    if {![string is integer -strict $cycles] || $cycles < 1} { fail "charge.par: cycles must be a whole number, 1 or more" }
+    if {$period <= 0 || abs($stop - $start - $cycles * $period) > 1e-6 * $period} {
+        fail "charge.par: $cycles cycles of $period s do not fill $start to $stop"
+    }
     set times [dict get $table scale]
+
+    # NET CHARGE, POWER AND IDLE
     set charge [integrate $times [dict get $table current] $start $stop]
     set supply [integrate $times [dict get $table supply] $start $stop]
     set offsets {}
     foreach time $times out [dict get $table out] idle [dict get $table idle] {
         if {$time >= $start && $time <= $stop} { lappend offsets [expr {$idle - $out}] }
     }
+
+    # SWITCHING
+    foreach side {up dn} {
+        set level [dict get $params ${side}_level]
+        if {$level <= 0} { fail "charge.par: the [string toupper $side] on-level is $level A" }
+        set edges($side) [switching [string toupper $side] $times [dict get $table ${side}pin] [dict get $table ${side}current] \
+            [expr {0.5 * $vdd}] [expr {0.5 * $level}] $start $stop]
+        if {[llength $edges($side)] != $cycles} {
+            fail "[llength $edges($side)] [string toupper $side] pulses start in the measured window of $cycles cycles"
+        }
+        foreach name {on off} { set delay($side,$name) 0.0 }
+        foreach pulse $edges($side) {
+            lassign $pulse rise fall current_on current_off
+            set delay($side,on) [expr {$delay($side,on) + ($current_on - $rise) / $cycles}]
+            set delay($side,off) [expr {$delay($side,off) + ($current_off - $fall) / $cycles}]
+        }
+    }
+    set skew 0.0
+    foreach up $edges(up) down $edges(dn) {
+        set difference [expr {[lindex $up 3] - [lindex $down 3]}]
+        if {abs([lindex $up 0] - [lindex $down 0]) > 0.5 * $period} { fail "the UP and DN pulses do not pair up cycle by cycle" }
+        set skew [expr {$skew + $difference / $cycles}]
+    }
+
+    # RIPPLE
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set highest($cycle) -Inf
+        set lowest($cycle) Inf
+    }
+    foreach time $times out [dict get $table out] {
+        if {$time < $start || $time > $stop} continue
+        set cycle [expr {min(int(($time - $start) / $period), $cycles - 1)}]
+        set highest($cycle) [expr {max($highest($cycle), $out)}]
+        set lowest($cycle) [expr {min($lowest($cycle), $out)}]
+    }
+    set ripple 0.0
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        if {$highest($cycle) < $lowest($cycle)} { fail "no sample of OUT in cycle $cycle of the measured window" }
+        set ripple [expr {max($ripple, $highest($cycle) - $lowest($cycle))}]
+    }
+
     figure qnet_fc [expr {1e15 * abs($charge) / $cycles}]
     figure power_mw [expr {-1e3 * $vdd * $supply / ($stop - $start)}]
     figure idle_out_mv [expr {1e3 * [largest_magnitude $offsets]}]
+    figure skew_ps [expr {1e12 * abs($skew)}]
+    figure skew_signed_ps [expr {1e12 * $skew}] "(UP turns off later when positive)"
+    figure ripple_mv [expr {1e3 * $ripple}]
+    foreach side {up dn} {
+        foreach name {on off} {
+            figure delay_${side}_${name}_ps [expr {1e12 * $delay($side,$name)}]
+        }
+    }
 }
 
 # function: window k of the run holds cycles of one sign of phase error, sign * (-1)^k,

@@ -24,7 +24,7 @@ if {[llength $corners] == 0} {
 }
 
 # Noise and power are set at tt only, and the ratio bench is the mismatch run.
-set benches {dc charge loop buffer startup function}
+set benches {dc charge loop buffer startup function narrow narrow_function}
 
 set failures 0
 set missed 0

@@ -1,11 +1,16 @@
-* Known answer: 100 uA of UP for 1 ns a cycle is 100 fC a cycle, and 100 uA from 1.8 V is 0.18 mW
-* expect charge qnet_fc 100 0.2
-* expect charge power_mw 0.18 0.0005
-* expect charge idle_out_mv 3 0.01
+* Known answer: UP pulsing alone, so DN's current never reaches half its on-level, must fail rather than report DN's delays and the skew
+* expect charge fails
+.param up_on=150p up_off=150p dn_on=150p dn_off=150p
 VDD vdd 0 1.8
 RLOAD vdd 0 18k
-IUP 0 pump pulse(0 100u 2n 1p 1p 0.999n 10n)
-IDN pump 0 pulse(0 0 2n 1p 1p 0.999n 10n)
+VUP upsource 0 pulse(0 1.8 2n 100p 100p 0.9n 10n)
+RUP upsource up 1k
+VDN dnsource 0 pulse(0 1.8 2n 100p 100p 0.9n 10n)
+RDN dnsource dn 1k
+IUP 0 outu pulse(0 100u {2n + up_on} 100p 100p {0.9n + up_off - up_on} 10n)
+IDN outd 0 pulse(0 0 {2n + dn_on} 100p 100p {0.9n + dn_off - dn_on} 10n)
+VSENSEUP outu pump 0
+VSENSEDN pump outd 0
 VSENSE pump load 0
 RFILTER load filter 5k
 CFILTER filter 0 10p
@@ -21,10 +26,17 @@ let current = i(vsense)
 let supply = i(vdd)
 let out = v(pump)
 let idle = v(idle)
-wrdata charge.dat current supply out idle
+let upcurrent = i(vsenseup)
+let dncurrent = i(vsensedn)
+let uppin = v(up)
+let dnpin = v(dn)
+wrdata charge.dat current supply out idle upcurrent dncurrent uppin dnpin
 echo "vdd = 1.8" > charge.par
 echo "start = 100e-9" >> charge.par
 echo "stop = 200e-9" >> charge.par
 echo "cycles = 10" >> charge.par
+echo "period = 10e-9" >> charge.par
+echo "up_level = 100e-6" >> charge.par
+echo "dn_level = 100e-6" >> charge.par
 .endc
 .end
