@@ -1,0 +1,501 @@
+# Opatrak core layout, drawn with the kit's device generators.
+# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/opatrak_core.tcl
+
+# DEVICE TABLE
+# Total width and length in um and finger count, as in cells/opatrak_core.spice. Every
+# finger of a device is w / nf wide.
+#                   model                          w      l      nf
+array set device {
+    up_unit        {sky130_fd_pr__pfet_01v8_lvt    90     3      4}
+    up_switch      {sky130_fd_pr__pfet_01v8_lvt    5      0.35   2}
+    up_cascode     {sky130_fd_pr__pfet_01v8_lvt    36     0.4    4}
+    up_rswitch     {sky130_fd_pr__pfet_01v8_lvt    2.5    0.35   1}
+    up_rcascode    {sky130_fd_pr__pfet_01v8_lvt    18     0.4    2}
+    dn_unit        {sky130_fd_pr__nfet_01v8        20     5      2}
+    dn_switch      {sky130_fd_pr__nfet_01v8        1.5    0.15   1}
+    dn_cascode     {sky130_fd_pr__nfet_01v8        16     0.4    2}
+    dn_rswitch     {sky130_fd_pr__nfet_01v8        0.75   0.15   1}
+    dn_rcascode    {sky130_fd_pr__nfet_01v8        8      0.4    1}
+}
+
+# SPACING
+set unit_gap 1.0        ;# diffusion to diffusion in a unit row
+set path_gap 1.2        ;# between the widest switches or cascodes of two paths
+set ring_clear 1.2      ;# guard ring centre line to the nearest gate row
+set channel 2.4         ;# between the two guard rings' centre lines
+set pin_out 0.6         ;# how far a port wire runs past a guard ring
+
+set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "opatrak_core.gds"}]
+
+# GEOMETRY HELPERS
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Centres are put on the grid before the half widths are added, so that a wire and the
+# pads along it come out with the same edges.
+proc hwire {layer x1 x2 y width} {
+    set y [grid $y]
+    set half [expr {$width / 2.0}]
+    rect $layer [grid $x1] [expr {$y - $half}] [grid $x2] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set x [grid $x]
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [grid $y1] [expr {$x + $half}] [grid $y2]
+}
+
+proc pad {layer x y width height} {
+    set x [grid $x]
+    set y [grid $y]
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Each cut gets the wider enclosure along the wire that it meets: a via1 sits on
+# vertical first metal and horizontal second metal, a via2 on horizontal second metal and
+# vertical third metal.
+proc mcon {x y} {
+    pad mcon $x $y 0.17 0.17
+    pad m1 $x $y 0.23 0.29
+}
+
+proc via1 {x y} {
+    pad via1 $x $y 0.26 0.26
+    pad m1 $x $y 0.26 0.32
+    pad m2 $x $y 0.32 0.26
+}
+
+proc via2 {x y} {
+    pad via2 $x $y 0.28 0.28
+    pad m2 $x $y 0.37 0.28
+    pad m3 $x $y 0.33 0.33
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc bbox_of {layer} {
+    select clear
+    box values -10000um -10000um 10000um 10000um
+    select area $layer
+    set found [select bbox]
+    select clear
+    set result {}
+    foreach value $found { lappend result [magic::i2u $value] }
+    return $result
+}
+
+# DEVICE CELLS
+# One cell for each row of the table, drawn by the kit's generator with no guard ring of
+# its own. Units and switches have their gate contacts above the channel, cascodes
+# below it. The generator alternates the gate contacts of fingers shorter than
+# 0.26 um, which this placement cannot wire, so such a device must have one finger.
+proc draw_device {name} {
+    global device info
+    lassign $device($name) model width length fingers
+    set finger [expr {double($width) / $fingers}]
+    if {abs([grid $finger] - $finger) > 1e-6} {
+        error "$name: finger width $finger um is off the 5 nm grid"
+    }
+    if {$length < 0.26 && $fingers > 1} {
+        error "$name: fingers of [format %g $length] um alternate their gate contacts; draw one finger"
+    }
+    set above [expr {![string match *cascode $name]}]
+    set cell opatrak_core_$name
+    load $cell
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::${model}_defaults] [dict create \
+        w $finger l $length nf $fingers m 1 guard 0 topc $above botc [expr {!$above}] \
+        viasrc 100 viadrn 100 viagate 100]]
+    sky130::${model}_draw $parameters
+
+    set diffusion [expr {[string match *pfet* $model] ? "pdiff" : "ndiff"}]
+    lassign [bbox_of $diffusion] x0 y0 x1 y1
+    lassign [bbox_of pc] - gy0 - gy1
+    set pitch [expr {($x1 - $x0 - 0.29) / $fingers}]
+    set centre [expr {($x0 + $x1) / 2.0}]
+    set columns {}
+    for {set j 0} {$j <= $fingers} {incr j} {
+        lappend columns [expr {$x0 + 0.145 + $j * $pitch - $centre}]
+    }
+    set gates {}
+    for {set j 0} {$j < $fingers} {incr j} {
+        lappend gates [expr {$x0 + 0.145 + ($j + 0.5) * $pitch - $centre}]
+    }
+    set gate [expr {($gy0 + $gy1) / 2.0}]
+    set info($name) [dict create cell $cell centre $centre gate $gate \
+        bottom [expr {$y0 - $gate}] top [expr {$y1 - $gate}] width [expr {$x1 - $x0}] \
+        columns $columns gates $gates]
+}
+
+# Places a device with its diffusion centred on x and its gate contacts on y, and returns
+# its columns, gates and diffusion edges in the parent's coordinates. Even columns are
+# sources (the outer ones), odd columns drains.
+proc place {name x y} {
+    global info
+    set d $info($name)
+    set ox [grid [expr {$x - [dict get $d centre]}]]
+    set oy [grid [expr {$y - [dict get $d gate]}]]
+    box values 0 0 0 0
+    getcell [dict get $d cell] child 0 0 parent ${ox}um ${oy}um
+    set x [expr {$ox + [dict get $d centre]}]
+    set y [expr {$oy + [dict get $d gate]}]
+    set sources {}
+    set drains {}
+    set j 0
+    foreach column [dict get $d columns] {
+        if {$j % 2 == 0} { lappend sources [expr {$x + $column}] } else { lappend drains [expr {$x + $column}] }
+        incr j
+    }
+    set gates {}
+    foreach gate [dict get $d gates] { lappend gates [expr {$x + $gate}] }
+    return [dict create x $x gate $y sources $sources drains $drains gates $gates \
+        bottom [expr {$y + [dict get $d bottom]}] top [expr {$y + [dict get $d top]}] \
+        width [dict get $d width]]
+}
+
+proc columns {placed} {
+    return [lsort -real [concat [dict get $placed sources] [dict get $placed drains]]]
+}
+
+# Joins a device's gate contacts with a first-metal bar, from left to right (extended
+# to the given limits, if any).
+proc gate_bar {placed {left {}} {right {}}} {
+    set gates [dict get $placed gates]
+    set from [expr {[lindex $gates 0] - 0.145}]
+    set to [expr {[lindex $gates end] + 0.145}]
+    if {$left ne ""} { set from [expr {min($from, $left)}] }
+    if {$right ne ""} { set to [expr {max($to, $right)}] }
+    hwire m1 $from $to [dict get $placed gate] 0.23
+}
+
+proc span {xs} {
+    set sorted [lsort -real $xs]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# SIDE
+# One side of the pump in its own coordinates: the guard ring's inner centre line on
+# y = 0, the cascodes just above it, then the switches, the switch gate lanes, the
+# joined-drain tracks, the unit row and its gate bus. The DN side is the same drawing
+# flipped below the UP side. Returns the points where ports and the channel meet it.
+proc draw_side {side pitch} {
+    global info unit_gap ring_clear pin_out
+    set cell opatrak_core_$side
+    load $cell
+    box values 0 0 0 0
+    set unit ${side}_unit
+    set sign [expr {$side eq "up" ? 1 : -1}]
+
+    # Paths left to right: group A out and idle, replica, group B out and idle
+    set paths {A.O A.I R B.O B.I}
+    set path_x [dict create A.O [expr {-2 * $pitch}] A.I [expr {-$pitch}] R 0 \
+        B.O $pitch B.I [expr {2 * $pitch}]]
+    set rail_x [grid [expr {$sign * $pitch / 4.0}]]   ;# the other rail, for the held-on switch
+    set replica_x [expr {-$rail_x}]                    ;# replica unit drain to its switch
+    set out_x [grid [expr {-$pitch / 2.0}]]
+    set idle_x [expr {-$out_x}]
+    set rep_x 0.0
+
+    # CASCODE ROW
+    set cascode_gate $ring_clear
+    set cascode [dict create]
+    set switch [dict create]
+    foreach path $paths {
+        set kind [expr {$path eq "R" ? "r" : ""}]
+        dict set cascode $path [place ${side}_${kind}cascode [dict get $path_x $path] $cascode_gate]
+    }
+
+    # SWITCH ROW
+    # The switches' gate contacts share one row, high enough for the tallest switch
+    # and cascode pair to keep a wiring gap between them.
+    set switch_gate 0
+    foreach path $paths {
+        set kind [expr {$path eq "R" ? "r" : ""}]
+        set d $info(${side}_${kind}switch)
+        set needed [expr {[dict get [dict get $cascode $path] top] + 1.0 - [dict get $d bottom]}]
+        set switch_gate [expr {max($switch_gate, $needed)}]
+    }
+    set switch_gate [grid $switch_gate]
+    set shortest 1e9
+    foreach path $paths {
+        set kind [expr {$path eq "R" ? "r" : ""}]
+        set d $info(${side}_${kind}switch)
+        dict set switch $path [place ${side}_${kind}switch [dict get $path_x $path] $switch_gate]
+        set shortest [expr {min($shortest, [dict get $d top] - [dict get $d bottom])}]
+    }
+    set switch_top [dict get [dict get $switch R] top]
+    set strap_y [grid [expr {$switch_top - $shortest / 2.0}]]
+
+    # TRACKS AND UNIT ROW
+    set lane_y [list [grid [expr {$switch_gate + 0.65}]] [grid [expr {$switch_gate + 1.2}]]]
+    set track_y [dict create R [grid [expr {$switch_gate + 1.85}]] B [grid [expr {$switch_gate + 2.35}]] \
+        A [grid [expr {$switch_gate + 2.85}]]]
+    set tap_y [grid [expr {[dict get $track_y A] + 0.6}]]
+    set unit_bottom [grid [expr {$tap_y + 0.55}]]
+    set unit_gate [grid [expr {$unit_bottom - [dict get $info($unit) bottom]}]]
+    set unit_pitch [expr {[dict get $info($unit) width] + $unit_gap}]
+    set units {}
+    set groups {D A B R B A D}
+    for {set i 0} {$i < 7} {incr i} {
+        lappend units [place $unit [expr {($i - 3) * $unit_pitch}] $unit_gate]
+    }
+    set unit_top [dict get [lindex $units 0] top]
+    set rail_y [grid [expr {($unit_bottom + $unit_top) / 2.0}]]
+    set bus_y [grid [expr {$unit_gate + 0.6}]]
+    set replica_gate_y [grid [expr {$unit_gate + 1.2}]]
+
+    # GUARD RING
+    set half_row [expr {3 * $unit_pitch + [dict get $info($unit) width] / 2.0}]
+    set half_cluster [expr {2 * $pitch + $pitch / 2.0}]
+    set ring_right [grid [expr {max($half_row, $half_cluster) + 1.2}]]
+    set ring_left [expr {-$ring_right}]
+    set ring_top [grid [expr {$unit_gate + 2.4}]]
+    box values ${ring_left}um 0um ${ring_right}um ${ring_top}um
+    if {$side eq "up"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+    foreach {x1 y1 x2 y2} [list $ring_left 0 $ring_right 0 $ring_left $ring_top $ring_right $ring_top \
+            $ring_left 0 $ring_left $ring_top $ring_right 0 $ring_right $ring_top] {
+        rect m1 [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+        if {$y1 == $y2} {
+            rect mcon [expr {$x1 + 0.5}] [expr {$y1 - 0.085}] [expr {$x2 - 0.5}] [expr {$y1 + 0.085}]
+        } else {
+            rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.5}] [expr {$x1 + 0.085}] [expr {$y2 - 0.5}]
+        }
+    }
+
+    # A tap row under the units keeps their far edges within latch-up distance of a tap.
+    if {$side eq "up"} { set tap nsd; set contact nsc } else { set tap psd; set contact psc }
+    hwire $tap $ring_left $ring_right $tap_y 0.41
+    hwire li $ring_left $ring_right $tap_y 0.17
+    rect $contact [expr {$ring_left + 0.5}] [expr {$tap_y - 0.085}] [expr {$ring_right - 0.5}] [expr {$tap_y + 0.085}]
+
+    # UNIT SOURCES AND DUMMIES
+    # One second-metal rail across the row ties every source, and every dummy terminal,
+    # to the ring.
+    hwire m2 $ring_left $ring_right $rail_y 0.14
+    via1 $ring_left $rail_y
+    via1 $ring_right $rail_y
+    foreach placed $units group $groups {
+        set tied [expr {$group eq "D" ? [columns $placed] : [dict get $placed sources]}]
+        foreach x $tied { via1 $x $rail_y }
+    }
+    gate_bar [lindex $units 0] $ring_left
+    gate_bar [lindex $units 6] {} $ring_right
+
+    # JOINED DRAINS
+    foreach group {A B R} {
+        set y [dict get $track_y $group]
+        set xs {}
+        foreach placed $units g $groups {
+            if {$g ne $group} continue
+            foreach x [dict get $placed drains] {
+                vwire m1 $x $y $unit_bottom 0.23
+                via1 $x $y
+                lappend xs $x
+            }
+        }
+        switch $group {
+            A { set drop [grid [expr {-1.5 * $pitch}]] }
+            B { set drop [grid [expr {1.5 * $pitch}]] }
+            R { set drop $replica_x }
+        }
+        lassign [span [concat $xs $drop]] from to
+        hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $y 0.14
+        via2 $drop $y
+        vwire m3 $drop $strap_y $y 0.3
+        via2 $drop $strap_y
+    }
+
+    # UNIT GATES
+    set bus_to 0
+    foreach placed $units group $groups {
+        if {$group eq "D"} continue
+        set x [dict get $placed x]
+        gate_bar $placed
+        if {$group eq "R" && $side eq "up"} {
+            vwire m1 $x $unit_gate $replica_gate_y 0.23
+            stack $x $replica_gate_y
+            vwire m3 $x $replica_gate_y [expr {$ring_top + $pin_out}] 0.3
+            continue
+        }
+        vwire m1 $x $unit_gate $bus_y 0.23
+        via1 $x $bus_y
+        set bus_to [expr {max($bus_to, $x)}]
+    }
+    hwire m2 [expr {$ring_left - $pin_out}] [expr {$bus_to + 0.16}] $bus_y 0.14
+
+    # SWITCHES
+    # Sources on a strap for each group, drains down to the cascode sources on a
+    # first-metal bar, gates up to a lane that leaves through the ring.
+    foreach group {A B} {
+        set xs {}
+        foreach path [list $group.O $group.I] {
+            lappend xs {*}[dict get [dict get $switch $path] sources]
+        }
+        lassign [span [concat $xs [grid [expr {($group eq "A" ? -1.5 : 1.5) * $pitch}]]]] from to
+        hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $strap_y 0.14
+        foreach x $xs { via1 $x $strap_y }
+    }
+    set replica_sources [dict get [dict get $switch R] sources]
+    lassign [span [concat $replica_sources $replica_x]] from to
+    hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $strap_y 0.14
+    foreach x $replica_sources { via1 $x $strap_y }
+
+    foreach path $paths {
+        set upper [dict get $switch $path]
+        set lower [dict get $cascode $path]
+        set middle [grid [expr {[dict get $lower top] + 0.5}]]
+        foreach x [dict get $upper drains] { vwire m1 $x $middle [dict get $upper bottom] 0.23 }
+        foreach x [dict get $lower sources] { vwire m1 $x [dict get $lower top] $middle 0.23 }
+        lassign [span [concat [dict get $upper drains] [dict get $lower sources]]] from to
+        hwire m1 [expr {$from - 0.115}] [expr {$to + 0.115}] $middle 0.23
+    }
+
+    set lanes [dict create A.O [lindex $lane_y 0] A.I [lindex $lane_y 1] \
+        B.I [lindex $lane_y 0] B.O [lindex $lane_y 1]]
+    set ports [dict create]
+    foreach path {A.O A.I B.O B.I} {
+        set placed [dict get $switch $path]
+        set x [dict get $placed x]
+        set y [dict get $lanes $path]
+        gate_bar $placed
+        vwire m1 $x $switch_gate $y 0.23
+        via1 $x $y
+        if {[string index $path 0] eq "A"} {
+            set end [expr {$ring_left - $pin_out}]
+        } else {
+            set end [expr {$ring_right + $pin_out}]
+        }
+        hwire m2 $x $end $y 0.14
+        dict set ports $path [list m2 $end $y]
+    }
+    gate_bar [dict get $switch R] $rail_x $rail_x
+    stack $rail_x $switch_gate
+    vwire m3 $rail_x -0.5 $switch_gate 0.3
+
+    # CASCODES
+    set lowest [dict get [dict get $cascode R] bottom]
+    set strap [dict create out [grid [expr {$lowest + 0.45}]] idle [grid [expr {$lowest + 0.95}]] \
+        rep [grid [expr {$lowest + 1.45}]]]
+    foreach path $paths {
+        if {[dict get [dict get $cascode $path] top] < [dict get $strap rep] + 0.45} {
+            error "$side cascodes are too short for the three output straps"
+        }
+    }
+    foreach {net members drop} [list out {A.O B.O} $out_x idle {A.I B.I} $idle_x rep {R} $rep_x] {
+        set y [dict get $strap $net]
+        set xs {}
+        foreach path $members {
+            foreach x [dict get [dict get $cascode $path] drains] {
+                via1 $x $y
+                lappend xs $x
+            }
+        }
+        lassign [span [concat $xs $drop]] from to
+        hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $y 0.14
+        via2 $drop $y
+        vwire m3 $drop -0.5 $y 0.3
+    }
+
+    set right 0
+    foreach path $paths {
+        set right [expr {max($right, [lindex [dict get [dict get $cascode $path] gates] end])}]
+    }
+    set entry [expr {$ring_left + 0.7}]
+    hwire m1 $entry [expr {$right + 0.145}] $cascode_gate 0.23
+    via1 $entry $cascode_gate
+    hwire m2 [expr {$ring_left - $pin_out}] $entry $cascode_gate 0.14
+
+    # PORT POINTS
+    dict set ports gate [list m2 [expr {$ring_left - $pin_out}] $bus_y]
+    dict set ports cascode [list m2 [expr {$ring_left - $pin_out}] $cascode_gate]
+    dict set ports replica_gate [list m3 0 [expr {$ring_top + $pin_out}]]
+    dict set ports rail [list m1 $ring_left $ring_top]
+    dict set ports out [list m3 $out_x -0.5]
+    dict set ports idle [list m3 $idle_x -0.5]
+    dict set ports rep [list m3 $rep_x -0.5]
+    dict set ports other_rail [list m3 $rail_x -0.5]
+    return $ports
+}
+
+# TOP
+foreach name [array names device] { draw_device $name }
+
+# Both sides share one path pitch, so that the channel's wires run straight across.
+set widest 0
+foreach name [array names device] {
+    if {[string match *unit $name]} continue
+    set widest [expr {max($widest, [dict get $info($name) width])}]
+}
+set path_pitch [expr {0.04 * ceil(max($widest + $path_gap, 2.8) / 0.04 - 1e-9)}]
+
+set up_ports [draw_side up $path_pitch]
+set dn_ports [draw_side dn $path_pitch]
+
+load opatrak_core
+box values 0 0 0 0
+getcell opatrak_core_up child 0 0 parent 0um 0um
+getcell opatrak_core_dn v child 0 0 parent 0um -${channel}um
+
+# Point of a side's port in the top cell: the DN side is mirrored about its ring line.
+proc top_point {side point} {
+    global channel
+    lassign $point layer x y
+    if {$side eq "dn"} { set y [expr {-$y - $channel}] }
+    return [list $layer $x $y]
+}
+
+proc pin {name layer x y} {
+    set width [dict get {m1 0.3 m2 0.14 m3 0.3} $layer]
+    pad $layer $x $y 0.3 [expr {max($width, 0.3)}]
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.05}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.05}]]um
+    label $name c $layer
+    port make
+}
+
+# CHANNEL
+# IDLE and REP run straight across; each held-on replica switch takes the other side's
+# rail from that side's ring.
+foreach net {idle rep} {
+    lassign [top_point up [dict get $up_ports $net]] - x y1
+    lassign [top_point dn [dict get $dn_ports $net]] - - y2
+    vwire m3 $x $y2 $y1 0.3
+}
+lassign [top_point up [dict get $up_ports other_rail]] - x y
+vwire m3 $x -$channel $y 0.3
+stack $x -$channel
+lassign [top_point dn [dict get $dn_ports other_rail]] - x y
+vwire m3 $x $y 0 0.3
+stack $x 0
+
+# PORTS
+foreach {side key name} {
+    up gate UPG  up replica_gate UPR  up cascode VCP  up rail VDD  up out OUTU
+    up A.O UPN_A  up A.I UPI_A  up B.O UPN_B  up B.I UPI_B  up idle IDLE  up rep REP
+    dn gate VBN  dn cascode VCN  dn rail VSS  dn out OUTD
+    dn A.O DNP_A  dn A.I DNI_A  dn B.O DNP_B  dn B.I DNI_B
+} {
+    set ports [set ${side}_ports]
+    lassign [top_point $side [dict get $ports $key]] layer x y
+    pin $name $layer $x $y
+}
+
+select top cell
+set extent {}
+foreach value [box values] { lappend extent [magic::i2u $value] }
+puts "core extent (um): $extent"
+gds write $output
+quit -noprompt
