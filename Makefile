@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/opatrak.toml
 
-.PHONY: all check test corners clean
+.PHONY: all check test corners layout clean
 
 # The whole pump doing its job at the typical corner
 all:
@@ -28,6 +28,14 @@ test:
 corners:
 	@mkdir -p build
 	tclsh tests/corners.tcl $(SIGNOFF) signoff/crossings/opatrak.toml | tee build/corners.log
+
+# The core's layout, drawn by Magic from the kit's device generators
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/opatrak_core.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/opatrak_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/opatrak_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS came out" >&2; exit 1; }
 
 clean:
 	rm -rf build spec

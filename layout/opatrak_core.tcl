@@ -24,6 +24,7 @@ set path_gap 1.2        ;# between the widest switches or cascodes of two paths
 set ring_clear 1.2      ;# guard ring centre line to the nearest gate row
 set channel 2.4         ;# between the two guard rings' centre lines
 set pin_out 0.6         ;# how far a port wire runs past a guard ring
+set cascode_reach 1.8   ;# cascode drain metal above the diffusion edge, over all output straps
 
 set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "opatrak_core.gds"}]
 
@@ -103,6 +104,16 @@ proc bbox_of {layer} {
 # its own. Units and switches have their gate contacts above the channel, cascodes
 # below it. The generator alternates the gate contacts of fingers shorter than
 # 0.26 um, which this placement cannot wire, so such a device must have one finger.
+#
+# Unit and cascode drains, and cascode sources, get first metal only over the stretch
+# where they are wired: full-length metal beside the gates and the other columns would add
+# some femtofarads to the joined drains and to OUTU, OUTD and IDLE. Local interconnect
+# still runs the whole finger. The generator's sources are the odd columns here.
+proc contact_stretch {x from to} {
+    rect mcon [expr {$x - 0.085}] $from [expr {$x + 0.085}] $to
+    rect m1 [expr {$x - 0.115}] [expr {$from - 0.06}] [expr {$x + 0.115}] [expr {$to + 0.06}]
+}
+
 proc draw_device {name} {
     global device info
     lassign $device($name) model width length fingers
@@ -117,9 +128,13 @@ proc draw_device {name} {
     set cell opatrak_core_$name
     load $cell
     box values 0 0 0 0
+    set unit [string match *unit $name]
+    set cascode [string match *cascode $name]
+    set drains [expr {$unit || $cascode ? 0 : 100}]
+    set sources [expr {$cascode ? 0 : 100}]
     set parameters [dict merge [sky130::${model}_defaults] [dict create \
         w $finger l $length nf $fingers m 1 guard 0 topc $above botc [expr {!$above}] \
-        viasrc 100 viadrn 100 viagate 100]]
+        viasrc $drains viadrn $sources viagate 100]]
     sky130::${model}_draw $parameters
 
     set diffusion [expr {[string match *pfet* $model] ? "pdiff" : "ndiff"}]
@@ -136,6 +151,19 @@ proc draw_device {name} {
         lappend gates [expr {$x0 + 0.145 + ($j + 0.5) * $pitch - $centre}]
     }
     set gate [expr {($gy0 + $gy1) / 2.0}]
+
+    set j 0
+    foreach column $columns {
+        set x [expr {$column + $centre}]
+        if {$j % 2 == 1 && $unit} {
+            contact_stretch $x [expr {$y0 + 0.12}] [expr {min($y1 - 0.12, $y0 + 1.0)}]
+        } elseif {$j % 2 == 1 && $cascode} {
+            contact_stretch $x [expr {$y0 + 0.12}] [expr {min($y1 - 0.12, $y0 + $::cascode_reach)}]
+        } elseif {$cascode} {
+            contact_stretch $x [expr {max($y0 + 0.12, $y1 - 1.0)}] [expr {$y1 - 0.12}]
+        }
+        incr j
+    }
     set info($name) [dict create cell $cell centre $centre gate $gate \
         bottom [expr {$y0 - $gate}] top [expr {$y1 - $gate}] width [expr {$x1 - $x0}] \
         columns $columns gates $gates]
@@ -243,7 +271,7 @@ proc draw_side {side pitch} {
     # TRACKS AND UNIT ROW
     set lane_y [list [grid [expr {$switch_gate + 0.65}]] [grid [expr {$switch_gate + 1.2}]]]
     set track_y [dict create R [grid [expr {$switch_gate + 1.85}]] B [grid [expr {$switch_gate + 2.35}]] \
-        A [grid [expr {$switch_gate + 2.85}]]]
+        A [grid [expr {$switch_gate + 3.35}]]]
     set tap_y [grid [expr {[dict get $track_y A] + 0.6}]]
     set unit_bottom [grid [expr {$tap_y + 0.55}]]
     set unit_gate [grid [expr {$unit_bottom - [dict get $info($unit) bottom]}]]
@@ -289,8 +317,12 @@ proc draw_side {side pitch} {
     via1 $ring_left $rail_y
     via1 $ring_right $rail_y
     foreach placed $units group $groups {
-        set tied [expr {$group eq "D" ? [columns $placed] : [dict get $placed sources]}]
-        foreach x $tied { via1 $x $rail_y }
+        foreach x [dict get $placed sources] { via1 $x $rail_y }
+        if {$group ne "D"} continue
+        foreach x [dict get $placed drains] {
+            vwire m1 $x $unit_bottom $rail_y 0.23
+            via1 $x $rail_y
+        }
     }
     gate_bar [lindex $units 0] $ring_left
     gate_bar [lindex $units 6] {} $ring_right
@@ -302,7 +334,7 @@ proc draw_side {side pitch} {
         foreach placed $units g $groups {
             if {$g ne $group} continue
             foreach x [dict get $placed drains] {
-                vwire m1 $x $y $unit_bottom 0.23
+                vwire m1 $x $y [expr {$unit_bottom + 0.3}] 0.23
                 via1 $x $y
                 lappend xs $x
             }
@@ -359,7 +391,7 @@ proc draw_side {side pitch} {
         set lower [dict get $cascode $path]
         set middle [grid [expr {[dict get $lower top] + 0.5}]]
         foreach x [dict get $upper drains] { vwire m1 $x $middle [dict get $upper bottom] 0.23 }
-        foreach x [dict get $lower sources] { vwire m1 $x [dict get $lower top] $middle 0.23 }
+        foreach x [dict get $lower sources] { vwire m1 $x [expr {[dict get $lower top] - 0.3}] $middle 0.23 }
         lassign [span [concat [dict get $upper drains] [dict get $lower sources]]] from to
         hwire m1 [expr {$from - 0.115}] [expr {$to + 0.115}] $middle 0.23
     }
@@ -393,6 +425,9 @@ proc draw_side {side pitch} {
     foreach path $paths {
         if {[dict get [dict get $cascode $path] top] < [dict get $strap rep] + 0.45} {
             error "$side cascodes are too short for the three output straps"
+        }
+        if {[dict get $strap rep] + 0.16 > $lowest + $::cascode_reach - 0.06} {
+            error "the output straps lie above the cascode drain metal"
         }
     }
     foreach {net members drop} [list out {A.O B.O} $out_x idle {A.I B.I} $idle_x rep {R} $rep_x] {
