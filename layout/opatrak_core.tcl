@@ -1,9 +1,5 @@
-# Opatrak core layout, drawn with the kit's device generators.
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/opatrak_core.tcl
-
 # DEVICE TABLE
-# Total width and length in um and finger count, as in cells/opatrak_core.spice. Every
-# finger of a device is w / nf wide.
+# Total width and length in um, as in cells/opatrak_core.spice, and the finger count.
 #                   model                          w      l      nf
 array set device {
     up_unit        {sky130_fd_pr__pfet_01v8_lvt    90     3      4}
@@ -25,8 +21,6 @@ set ring_clear 1.2      ;# guard ring centre line to the nearest gate row
 set channel 2.4         ;# between the two guard rings' centre lines
 set pin_out 0.6         ;# how far a port wire runs past a guard ring
 set cascode_reach 1.8   ;# cascode drain metal above the diffusion edge, over all output straps
-
-set output [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "opatrak_core.gds"}]
 
 # GEOMETRY HELPERS
 proc grid {value} {
@@ -81,6 +75,16 @@ proc via2 {x y} {
     pad via2 $x $y 0.28 0.28
     pad m2 $x $y 0.37 0.28
     pad m3 $x $y 0.33 0.33
+}
+
+# A strap is narrower than its via pads, so pads that come close along it would leave a
+# notch between them. Such pads are joined at their own height.
+proc strap {y from to vias} {
+    hwire m2 $from $to $y 0.14
+    set vias [lsort -real $vias]
+    foreach left [lrange $vias 0 end-1] right [lrange $vias 1 end] {
+        if {$right - $left < 0.7} { hwire m2 $left $right $y 0.26 }
+    }
 }
 
 proc stack {x y} {
@@ -169,9 +173,7 @@ proc draw_device {name} {
         columns $columns gates $gates]
 }
 
-# Places a device with its diffusion centred on x and its gate contacts on y, and returns
-# its columns, gates and diffusion edges in the parent's coordinates. Even columns are
-# sources (the outer ones), odd columns drains.
+# Diffusion centred on x, gate contacts on y. Even columns, the outer ones, are sources.
 proc place {name x y} {
     global info
     set d $info($name)
@@ -195,12 +197,6 @@ proc place {name x y} {
         width [dict get $d width]]
 }
 
-proc columns {placed} {
-    return [lsort -real [concat [dict get $placed sources] [dict get $placed drains]]]
-}
-
-# Joins a device's gate contacts with a first-metal bar, from left to right (extended
-# to the given limits, if any).
 proc gate_bar {placed {left {}} {right {}}} {
     set gates [dict get $placed gates]
     set from [expr {[lindex $gates 0] - 0.145}]
@@ -216,10 +212,9 @@ proc span {xs} {
 }
 
 # SIDE
-# One side of the pump in its own coordinates: the guard ring's inner centre line on
-# y = 0, the cascodes just above it, then the switches, the switch gate lanes, the
-# joined-drain tracks, the unit row and its gate bus. The DN side is the same drawing
-# flipped below the UP side. Returns the points where ports and the channel meet it.
+# Drawn with the guard ring's inner centre line on y = 0 and the units at the top. The DN
+# side is the same drawing flipped below the UP side, with the outputs of both sides
+# facing each other across a channel.
 proc draw_side {side pitch} {
     global info unit_gap ring_clear pin_out
     set cell opatrak_core_$side
@@ -232,8 +227,8 @@ proc draw_side {side pitch} {
     set paths {A.O A.I R B.O B.I}
     set path_x [dict create A.O [expr {-2 * $pitch}] A.I [expr {-$pitch}] R 0 \
         B.O $pitch B.I [expr {2 * $pitch}]]
-    set rail_x [grid [expr {$sign * $pitch / 4.0}]]   ;# the other rail, for the held-on switch
-    set replica_x [expr {-$rail_x}]                    ;# replica unit drain to its switch
+    set rail_x [grid [expr {$sign * $pitch / 4.0}]]   ;# other side's rail to the held-on switch
+    set replica_x [expr {-$rail_x}]                    ;# replica unit drain down to its switch
     set out_x [grid [expr {-$pitch / 2.0}]]
     set idle_x [expr {-$out_x}]
     set rep_x 0.0
@@ -248,8 +243,6 @@ proc draw_side {side pitch} {
     }
 
     # SWITCH ROW
-    # The switches' gate contacts share one row, high enough for the tallest switch
-    # and cascode pair to keep a wiring gap between them.
     set switch_gate 0
     foreach path $paths {
         set kind [expr {$path eq "R" ? "r" : ""}]
@@ -304,26 +297,24 @@ proc draw_side {side pitch} {
         }
     }
 
-    # A tap row under the units keeps their far edges within latch-up distance of a tap.
+    # Without this tap row the lower half of a unit is out of latch-up reach (LU.3).
     if {$side eq "up"} { set tap nsd; set contact nsc } else { set tap psd; set contact psc }
     hwire $tap $ring_left $ring_right $tap_y 0.41
     hwire li $ring_left $ring_right $tap_y 0.17
     rect $contact [expr {$ring_left + 0.5}] [expr {$tap_y - 0.085}] [expr {$ring_right - 0.5}] [expr {$tap_y + 0.085}]
 
     # UNIT SOURCES AND DUMMIES
-    # One second-metal rail across the row ties every source, and every dummy terminal,
-    # to the ring.
-    hwire m2 $ring_left $ring_right $rail_y 0.14
-    via1 $ring_left $rail_y
-    via1 $ring_right $rail_y
+    set xs [list $ring_left $ring_right]
     foreach placed $units group $groups {
-        foreach x [dict get $placed sources] { via1 $x $rail_y }
+        lappend xs {*}[dict get $placed sources]
         if {$group ne "D"} continue
         foreach x [dict get $placed drains] {
             vwire m1 $x $unit_bottom $rail_y 0.23
-            via1 $x $rail_y
+            lappend xs $x
         }
     }
+    strap $rail_y $ring_left $ring_right $xs
+    foreach x $xs { via1 $x $rail_y }
     gate_bar [lindex $units 0] $ring_left
     gate_bar [lindex $units 6] {} $ring_right
 
@@ -345,7 +336,7 @@ proc draw_side {side pitch} {
             R { set drop $replica_x }
         }
         lassign [span [concat $xs $drop]] from to
-        hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $y 0.14
+        strap $y [expr {$from - 0.16}] [expr {$to + 0.16}] [concat $xs $drop]
         via2 $drop $y
         vwire m3 $drop $strap_y $y 0.3
         via2 $drop $strap_y
@@ -369,23 +360,23 @@ proc draw_side {side pitch} {
     }
     hwire m2 [expr {$ring_left - $pin_out}] [expr {$bus_to + 0.16}] $bus_y 0.14
 
-    # SWITCHES
-    # Sources on a strap for each group, drains down to the cascode sources on a
-    # first-metal bar, gates up to a lane that leaves through the ring.
+    # SWITCH SOURCES
     foreach group {A B} {
         set xs {}
         foreach path [list $group.O $group.I] {
             lappend xs {*}[dict get [dict get $switch $path] sources]
         }
-        lassign [span [concat $xs [grid [expr {($group eq "A" ? -1.5 : 1.5) * $pitch}]]]] from to
-        hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $strap_y 0.14
+        set drop [grid [expr {($group eq "A" ? -1.5 : 1.5) * $pitch}]]
+        lassign [span [concat $xs $drop]] from to
+        strap $strap_y [expr {$from - 0.16}] [expr {$to + 0.16}] [concat $xs $drop]
         foreach x $xs { via1 $x $strap_y }
     }
-    set replica_sources [dict get [dict get $switch R] sources]
-    lassign [span [concat $replica_sources $replica_x]] from to
-    hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $strap_y 0.14
-    foreach x $replica_sources { via1 $x $strap_y }
+    set xs [dict get [dict get $switch R] sources]
+    lassign [span [concat $xs $replica_x]] from to
+    strap $strap_y [expr {$from - 0.16}] [expr {$to + 0.16}] [concat $xs $replica_x]
+    foreach x $xs { via1 $x $strap_y }
 
+    # SWITCH TO CASCODE
     foreach path $paths {
         set upper [dict get $switch $path]
         set lower [dict get $cascode $path]
@@ -396,6 +387,7 @@ proc draw_side {side pitch} {
         hwire m1 [expr {$from - 0.115}] [expr {$to + 0.115}] $middle 0.23
     }
 
+    # SWITCH GATES
     set lanes [dict create A.O [lindex $lane_y 0] A.I [lindex $lane_y 1] \
         B.I [lindex $lane_y 0] B.O [lindex $lane_y 1]]
     set ports [dict create]
@@ -418,16 +410,16 @@ proc draw_side {side pitch} {
     stack $rail_x $switch_gate
     vwire m3 $rail_x -0.5 $switch_gate 0.3
 
-    # CASCODES
+    # CASCODE DRAINS
     set lowest [dict get [dict get $cascode R] bottom]
     set strap [dict create out [grid [expr {$lowest + 0.45}]] idle [grid [expr {$lowest + 0.95}]] \
         rep [grid [expr {$lowest + 1.45}]]]
+    if {[dict get $strap rep] + 0.16 > $lowest + $::cascode_reach - 0.06} {
+        error "the output straps lie above the cascode drain metal"
+    }
     foreach path $paths {
         if {[dict get [dict get $cascode $path] top] < [dict get $strap rep] + 0.45} {
             error "$side cascodes are too short for the three output straps"
-        }
-        if {[dict get $strap rep] + 0.16 > $lowest + $::cascode_reach - 0.06} {
-            error "the output straps lie above the cascode drain metal"
         }
     }
     foreach {net members drop} [list out {A.O B.O} $out_x idle {A.I B.I} $idle_x rep {R} $rep_x] {
@@ -440,11 +432,12 @@ proc draw_side {side pitch} {
             }
         }
         lassign [span [concat $xs $drop]] from to
-        hwire m2 [expr {$from - 0.16}] [expr {$to + 0.16}] $y 0.14
+        strap $y [expr {$from - 0.16}] [expr {$to + 0.16}] [concat $xs $drop]
         via2 $drop $y
         vwire m3 $drop -0.5 $y 0.3
     }
 
+    # CASCODE GATES
     set right 0
     foreach path $paths {
         set right [expr {max($right, [lindex [dict get [dict get $cascode $path] gates] end])}]
@@ -485,7 +478,6 @@ box values 0 0 0 0
 getcell opatrak_core_up child 0 0 parent 0um 0um
 getcell opatrak_core_dn v child 0 0 parent 0um -${channel}um
 
-# Point of a side's port in the top cell: the DN side is mirrored about its ring line.
 proc top_point {side point} {
     global channel
     lassign $point layer x y
@@ -494,16 +486,13 @@ proc top_point {side point} {
 }
 
 proc pin {name layer x y} {
-    set width [dict get {m1 0.3 m2 0.14 m3 0.3} $layer]
-    pad $layer $x $y 0.3 [expr {max($width, 0.3)}]
+    pad $layer $x $y 0.3 0.3
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.05}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.05}]]um
     label $name c $layer
     port make
 }
 
 # CHANNEL
-# IDLE and REP run straight across; each held-on replica switch takes the other side's
-# rail from that side's ring.
 foreach net {idle rep} {
     lassign [top_point up [dict get $up_ports $net]] - x y1
     lassign [top_point dn [dict get $dn_ports $net]] - - y2
@@ -532,5 +521,5 @@ select top cell
 set extent {}
 foreach value [box values] { lappend extent [magic::i2u $value] }
 puts "core extent (um): $extent"
-gds write $output
+gds write opatrak_core.gds
 quit -noprompt
