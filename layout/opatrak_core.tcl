@@ -8,7 +8,7 @@ array set device {
     up_rswitch     {sky130_fd_pr__pfet_01v8_lvt    2.5    0.35   1}
     up_rcascode    {sky130_fd_pr__pfet_01v8_lvt    18     0.4    2}
     dn_unit        {sky130_fd_pr__nfet_01v8        20     5      2}
-    dn_switch      {sky130_fd_pr__nfet_01v8        1.5    0.15   1}
+    dn_switch      {sky130_fd_pr__nfet_01v8        1.5    0.15   2}
     dn_cascode     {sky130_fd_pr__nfet_01v8        16     0.4    2}
     dn_rswitch     {sky130_fd_pr__nfet_01v8        0.75   0.15   1}
     dn_rcascode    {sky130_fd_pr__nfet_01v8        8      0.4    1}
@@ -106,8 +106,7 @@ proc bbox_of {layer} {
 # DEVICE CELLS
 # One cell for each row of the table, drawn by the kit's generator with no guard ring of
 # its own. Units and switches have their gate contacts above the channel, cascodes
-# below it. The generator alternates the gate contacts of fingers shorter than
-# 0.26 um, which this placement cannot wire, so such a device must have one finger.
+# below it.
 #
 # Unit and cascode drains, and cascode sources, get first metal only over the stretch
 # where they are wired: full-length metal beside the gates and the other columns would add
@@ -125,8 +124,13 @@ proc draw_device {name} {
     if {abs([grid $finger] - $finger) > 1e-6} {
         error "$name: finger width $finger um is off the 5 nm grid"
     }
+    # The generator alternates the gate contacts of fingers shorter than 0.26 um, which
+    # this placement cannot wire, so each such finger is drawn as a device of its own and
+    # placed as many times as the table asks.
+    set copies 1
     if {$length < 0.26 && $fingers > 1} {
-        error "$name: fingers of [format %g $length] um alternate their gate contacts; draw one finger"
+        set copies $fingers
+        set fingers 1
     }
     set above [expr {![string match *cascode $name]}]
     set cell opatrak_core_$name
@@ -168,8 +172,9 @@ proc draw_device {name} {
         }
         incr j
     }
-    set info($name) [dict create cell $cell centre $centre gate $gate \
-        bottom [expr {$y0 - $gate}] top [expr {$y1 - $gate}] width [expr {$x1 - $x0}] \
+    set step [expr {$x1 - $x0 + 0.4}]
+    set info($name) [dict create cell $cell centre $centre gate $gate copies $copies step $step \
+        bottom [expr {$y0 - $gate}] top [expr {$y1 - $gate}] width [expr {$copies * $step - 0.4}] \
         columns $columns gates $gates]
 }
 
@@ -177,21 +182,26 @@ proc draw_device {name} {
 proc place {name x y} {
     global info
     set d $info($name)
-    set ox [grid [expr {$x - [dict get $d centre]}]]
+    set copies [dict get $d copies]
     set oy [grid [expr {$y - [dict get $d gate]}]]
-    box values 0 0 0 0
-    getcell [dict get $d cell] child 0 0 parent ${ox}um ${oy}um
-    set x [expr {$ox + [dict get $d centre]}]
     set y [expr {$oy + [dict get $d gate]}]
     set sources {}
     set drains {}
-    set j 0
-    foreach column [dict get $d columns] {
-        if {$j % 2 == 0} { lappend sources [expr {$x + $column}] } else { lappend drains [expr {$x + $column}] }
-        incr j
-    }
     set gates {}
-    foreach gate [dict get $d gates] { lappend gates [expr {$x + $gate}] }
+    for {set k 0} {$k < $copies} {incr k} {
+        set offset [expr {($k - ($copies - 1) / 2.0) * [dict get $d step]}]
+        set ox [grid [expr {$x + $offset - [dict get $d centre]}]]
+        box values 0 0 0 0
+        getcell [dict get $d cell] child 0 0 parent ${ox}um ${oy}um
+        set centre [expr {$ox + [dict get $d centre]}]
+        set j 0
+        foreach column [dict get $d columns] {
+            if {$j % 2 == 0} { lappend sources [expr {$centre + $column}] } else { lappend drains [expr {$centre + $column}] }
+            incr j
+        }
+        foreach gate [dict get $d gates] { lappend gates [expr {$centre + $gate}] }
+    }
+    set x [grid $x]
     return [dict create x $x gate $y sources $sources drains $drains gates $gates \
         bottom [expr {$y + [dict get $d bottom]}] top [expr {$y + [dict get $d top]}] \
         width [dict get $d width]]
