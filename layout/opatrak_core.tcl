@@ -1,5 +1,7 @@
 # DEVICE TABLE
 # Total width and length in um, as in cells/opatrak_core.spice, and the finger count.
+# Group switches and cascodes keep the replica's finger width, so that the replica
+# matches a group finger for finger.
 #                   model                          w      l      nf
 array set device {
     up_unit        {sky130_fd_pr__pfet_01v8_lvt    90     3      4}
@@ -60,11 +62,6 @@ proc pad {layer x y width height} {
 # Each cut gets the wider enclosure along the wire that it meets: a via1 sits on
 # vertical first metal and horizontal second metal, a via2 on horizontal second metal and
 # vertical third metal.
-proc mcon {x y} {
-    pad mcon $x $y 0.17 0.17
-    pad m1 $x $y 0.23 0.29
-}
-
 proc via1 {x y} {
     pad via1 $x $y 0.26 0.26
     pad m1 $x $y 0.26 0.32
@@ -111,7 +108,8 @@ proc bbox_of {layer} {
 # Unit and cascode drains, and cascode sources, get first metal only over the stretch
 # where they are wired: full-length metal beside the gates and the other columns would add
 # some femtofarads to the joined drains and to OUTU, OUTD and IDLE. Local interconnect
-# still runs the whole finger. The generator's sources are the odd columns here.
+# still runs the whole finger. The generator's viasrc covers the odd columns, which are
+# the drains here.
 proc contact_stretch {x from to} {
     rect mcon [expr {$x - 0.085}] $from [expr {$x + 0.085}] $to
     rect m1 [expr {$x - 0.115}] [expr {$from - 0.06}] [expr {$x + 0.115}] [expr {$to + 0.06}]
@@ -124,6 +122,7 @@ proc draw_device {name} {
     if {abs([grid $finger] - $finger) > 1e-6} {
         error "$name: finger width $finger um is off the 5 nm grid"
     }
+
     # The generator alternates the gate contacts of fingers shorter than 0.26 um, which
     # this placement cannot wire, so each such finger is drawn as a device of its own and
     # placed as many times as the table asks.
@@ -132,6 +131,7 @@ proc draw_device {name} {
         set copies $fingers
         set fingers 1
     }
+
     set above [expr {![string match *cascode $name]}]
     set cell opatrak_core_$name
     load $cell
@@ -160,6 +160,7 @@ proc draw_device {name} {
     }
     set gate [expr {($gy0 + $gy1) / 2.0}]
 
+    # CONTACT METAL
     set j 0
     foreach column $columns {
         set x [expr {$column + $centre}]
@@ -172,6 +173,7 @@ proc draw_device {name} {
         }
         incr j
     }
+
     set step [expr {$x1 - $x0 + 0.4}]
     set info($name) [dict create cell $cell centre $centre gate $gate copies $copies step $step \
         bottom [expr {$y0 - $gate}] top [expr {$y1 - $gate}] width [expr {$copies * $step - 0.4}] \
