@@ -31,15 +31,15 @@ VSENSE out load 0
 * One UP and one DN unit with their cascodes, gates copied from the core's lines and
 * drains held at mid supply, read the current that the bias and the filters set.
 BUPG senseupg 0 V = v(xdut.xpump.upg)
-BVCP sensevcp 0 V = v(xdut.xpump.vcp)
+BVCU sensevcu 0 V = v(xdut.xpump.vcu)
 BVBN sensevbn 0 V = v(xdut.xpump.vbn)
-BVCN sensevcn 0 V = v(xdut.xpump.vcn)
+BVCD sensevcd 0 V = v(xdut.xpump.vcd)
 BMID middle 0 V = 0.5 * v(vdd)
 XSENSEUP senseup1 senseupg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XSENSEUPC senseup2 sensevcp senseup1 vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XSENSEUPC senseup2 sensevcu senseup1 vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 VSENSEUP senseup2 middle 0
 XSENSEDN sensedn1 sensevbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSENSEDNC sensedn2 sensevcn sensedn1 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSENSEDNC sensedn2 sensevcd sensedn1 0 sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 VSENSEDN middle sensedn2 0
 
 .control

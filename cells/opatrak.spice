@@ -10,8 +10,8 @@ XPUMP VDD VSS IREF UP DN OUT OUT OUT REP REP IDLE IDLE opatrak_open
 .subckt opatrak_open VDD VSS IREF UP DN OUT OUTU OUTD REP REPS IDLE DRIVE
 
 * BLOCKS
-XBIAS VDD VSS IREF VBN VCN VCP VBPA VDIO opatrak_bias
-XCORE VDD VSS VBN VCN VCP UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUTU OUTD IDLE REP opatrak_core
+XBIAS VDD VSS IREF VBN VCN VCP VBPA VDIO VCU VCD opatrak_bias
+XCORE VDD VSS VBN VCD VCU UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUTU OUTD IDLE REP opatrak_core
 XFILTER VDD VSS UPR UPG IDLE opatrak_filter
 XAMP VDD VSS IREF VBPA VCN VCP VDIO REPS OUT REP UPR opatrak_replica_amp
 XBUF VDD VSS IREF VBPA VCN VCP OUT IDLE DRIVE opatrak_buffer
@@ -27,6 +27,8 @@ Cw_IREF IREF VSS 20f
 Cw_VBN VBN VSS 20f
 Cw_VCN VCN VSS 20f
 Cw_VCP VCP VSS 20f
+Cw_VCU VCU VSS 20f
+Cw_VCD VCD VSS 20f
 Cw_VBPA VBPA VSS 20f
 Cw_VDIO VDIO VSS 20f
 Cw_UPN_A UPN_A VSS 10f

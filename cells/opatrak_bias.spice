@@ -1,4 +1,4 @@
-.subckt opatrak_bias VDD VSS IREF VBN VCN VCP VBPA VDIO
+.subckt opatrak_bias VDD VSS IREF VBN VCN VCP VBPA VDIO VCU VCD
 
 * REFERENCE BRANCH
 * IREF is also the amplifiers' NMOS line, 1.25 uA per um of width at L = 5
@@ -10,6 +10,21 @@ XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=
 XMPCN VCN VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 20 uA into the VCN diode
 XMNCP VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA out of the VCP diode
 XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2.4 times the UP unit's current density: with OUT at VDD - 0.5 V, unit and cascode each keep about their V_dsat at every corner (design notes, Cascode bias at the top of the range)
+
+* CORE CASCODE LINES
+* Each diode sets its cascodes' sources, and so the units' joined drains, about 0.22 V
+* from its rail at every corner. The lines are filtered like VBN: the units sit near
+* their knee, so noise on a cascode gate reaches OUT almost undivided.
+XMPCU vcud vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L of the UP cascodes, so V_SG tracks theirs
+XMNCU vcud IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
+XRCU vcud VCU VSS sky130_fd_pr__res_high_po w=0.69 l=211 $ 100 kohm
+XCCU1 VDD VCU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2 x 10 pF, 80 kHz with XRCU
+XCCU2 VDD VCU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMNCD vcdd vcdd VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.8 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ L of the DN cascodes
+XMPCD vcdd VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 20 uA
+XRCD vcdd VCD VSS sky130_fd_pr__res_high_po w=0.69 l=211 $ 100 kohm
+XCCD1 VSS VCD VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2 x 10 pF
+XCCD2 VSS VCD VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * PMOS SOURCE LINE FOR THE AMPLIFIERS
 XMNBP VBPA IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA

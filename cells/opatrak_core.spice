@@ -1,46 +1,71 @@
-.subckt opatrak_core VDD VSS VBN VCN VCP UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUTU OUTD IDLE REP
+.subckt opatrak_core VDD VSS VBN VCD VCU UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B OUTU OUTD IDLE REP
 
 * UP GROUP A
 * Two units with joined drains; the switch pair steers them to a cascode on OUT or on IDLE
 XMUA1 jua UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 25 uA; L 3 for flicker and matching, lvt for the amplifier's reach at ss_cold
 XMUA2 jua UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMUSOA suoa UPN_A jua VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ triode, 20 mV at 50 uA
-XMUSIA suia UPI_A jua VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMUCOA OUTU VCP suoa VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ holds suoa whatever OUT does
-XMUCIA IDLE VCP suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUSOA1 suoa UPN_A jua VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two replica switches a path; standard PMOS at L 0.15 for 20 mV at 50 uA, half the lvt's drop
+XMUSOA2 suoa UPN_A jua VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUSIA1 suia UPI_A jua VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUSIA2 suia UPI_A jua VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUCOA1 OUTU VCU suoa VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ two replica cascodes a path; L 0.8 for gain with 0.2 V across it at the top of the range
+XMUCOA2 OUTU VCU suoa VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUCIA1 IDLE VCU suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUCIA2 IDLE VCU suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* The off cascode's source is pushed below cut-off when its switch opens and returned
+* when it closes, by the same charge, so no charge is drawn from the joined drain at turn-on
+XCBUOA suoa UPI_A sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, cuts the 72/0.8 cascode off at every corner
+XCBUIA suia UPN_A sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * UP GROUP B
 XMUB1 jub UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XMUB2 jub UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMUSOB suob UPN_B jub VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMUSIB suib UPI_B jub VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMUCOB OUTU VCP suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XMUCIB IDLE VCP suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUSOB1 suob UPN_B jub VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUSOB2 suob UPN_B jub VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUSIB1 suib UPI_B jub VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUSIB2 suib UPI_B jub VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUCOB1 OUTU VCU suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUCOB2 OUTU VCU suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUCIB1 IDLE VCU suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMUCIB2 IDLE VCU suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XCBUOB suob UPI_B sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XCBUIB suib UPN_B sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * DN GROUP A
-XMDA1 jda VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA; L 5 for flicker and matching
+XMDA1 jda VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA; L 5 holds flicker at 1 MHz and brings sigma_Vt to 0.3 mV
 XMDA2 jda VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDSOA sdoa DNP_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ triode, 20 mV at 50 uA
-XMDSIA sdia DNI_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMDCOA OUTD VCN sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ holds sdoa whatever OUT does
-XMDCIA IDLE VCN sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDSOA1 sdoa DNP_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two replica switches a path, 10 mV at 50 uA
+XMDSOA2 sdoa DNP_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDSIA1 sdia DNI_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDSIA2 sdia DNI_A jda VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDCOA1 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ two replica cascodes a path; L 0.8 for gain with 0.15 V across it at the bottom of the range
+XMDCOA2 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDCIA1 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDCIA2 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, as the UP side for the 32/0.8 cascode
+XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * DN GROUP B
 XMDB1 jdb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMDB2 jdb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDSOB sdob DNP_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMDSIB sdib DNI_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMDCOB OUTD VCN sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDCIB IDLE VCN sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDSOB1 sdob DNP_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDSOB2 sdob DNP_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDSIB1 sdib DNI_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDSIB2 sdib DNI_B jdb VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDCOB1 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDCOB2 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDCIB1 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDCIB2 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * REPLICA
-* One unit of each side, its switch held on and its cascode at half a group's width, so
-* that its densities are a group's
+* One unit of each side with one switch, held on, and one cascode, so that its densities are a group's
 XMUR jur UPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XMURS sur VSS jur VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMURC REP VCP sur VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.4 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMURS sur VSS jur VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMURC REP VCU sur VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMDR jdr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMDRS sdr VDD jdr VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMDRC REP VCN sdr VSS sky130_fd_pr__nfet_01v8 w=8 l=0.4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDRS sdr VDD jdr VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMDRC REP VCD sdr VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends opatrak_core
