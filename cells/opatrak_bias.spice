@@ -15,7 +15,7 @@ XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.5
 * Each diode sets its cascodes' sources, and so the units' joined drains, about 0.22 V
 * from its rail at every corner. The lines are filtered like VBN: the units sit near
 * their knee, so noise on a cascode gate reaches OUT almost undivided.
-XMPCU vcud vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L of the UP cascodes, so V_SG tracks theirs
+XMPCU vcud vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L of the UP cascodes, so V_SG tracks theirs
 XMNCU vcud IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
 XRCU vcud VCU VSS sky130_fd_pr__res_high_po w=0.69 l=211 $ 100 kohm
 XCCU1 VDD VCU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2 x 10 pF, 80 kHz with XRCU

@@ -14,8 +14,8 @@ XMUCIA1 IDLE VCU suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.
 XMUCIA2 IDLE VCU suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * The off cascode's source is pushed below cut-off when its switch opens and returned
 * when it closes, by the same charge, so no charge is drawn from the joined drain at turn-on
-XCBUOA suoa UPI_A sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, cuts the 72/0.8 cascode off at every corner
-XCBUIA suia UPN_A sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XCBUOA suoa UPI_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF; 30 fF pushed the source below OUT at the top of the range, where the cascode then conducted backwards
+XCBUIA suia UPN_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * UP GROUP B
 XMUB1 jub UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=26.1 as=26.1 pd=180.58 ps=180.58
@@ -28,8 +28,8 @@ XMUCOB1 OUTU VCU suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.
 XMUCOB2 OUTU VCU suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMUCIB1 IDLE VCU suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XMUCIB2 IDLE VCU suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XCBUOB suob UPI_B sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
-XCBUIB suib UPN_B sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+XCBUOB suob UPI_B sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCBUIB suib UPN_B sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * DN GROUP A
 XMDA1 jda VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA; L 5 holds flicker at 1 MHz and brings sigma_Vt to 0.3 mV
@@ -42,8 +42,8 @@ XMDCOA1 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=
 XMDCOA2 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDCIA1 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDCIA2 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, as the UP side for the 32/0.8 cascode
-XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF, as the UP side
+XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 
 * DN GROUP B
 XMDB1 jdb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -56,8 +56,8 @@ XMDCOB1 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=
 XMDCOB2 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDCIB1 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDCIB2 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 
 * REPLICA
 * One unit of each side with one switch, held on, and one cascode, so that its densities are a group's
