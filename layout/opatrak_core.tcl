@@ -1,19 +1,22 @@
 # DEVICE TABLE
-# Total width and length in um, as in cells/opatrak_core.spice, and the finger count.
-# Group switches and cascodes keep the replica's finger width, so that the replica
-# matches a group finger for finger.
+# Sizes in um, as in cells/opatrak_core.spice, and the finger count. A switch or cascode
+# row gives the total width of one path's parallel devices. Group switches and cascodes
+# keep the replica's finger width, so that the replica matches a group finger for finger.
+# A bootstrap row is the MIM that each group path has.
 #                   model                          w      l      nf
 array set device {
     up_unit        {sky130_fd_pr__pfet_01v8_lvt    90     3      4}
-    up_switch      {sky130_fd_pr__pfet_01v8_lvt    5      0.35   2}
-    up_cascode     {sky130_fd_pr__pfet_01v8_lvt    36     0.4    4}
-    up_rswitch     {sky130_fd_pr__pfet_01v8_lvt    2.5    0.35   1}
-    up_rcascode    {sky130_fd_pr__pfet_01v8_lvt    18     0.4    2}
+    up_switch      {sky130_fd_pr__pfet_01v8        8      0.15   2}
+    up_cascode     {sky130_fd_pr__pfet_01v8_lvt    72     0.8    8}
+    up_rswitch     {sky130_fd_pr__pfet_01v8        4      0.15   1}
+    up_rcascode    {sky130_fd_pr__pfet_01v8_lvt    36     0.8    4}
+    up_bootstrap   {sky130_fd_pr__cap_mim_m3_1     3.7    3.7    1}
     dn_unit        {sky130_fd_pr__nfet_01v8        20     5      2}
-    dn_switch      {sky130_fd_pr__nfet_01v8        1.5    0.15   2}
-    dn_cascode     {sky130_fd_pr__nfet_01v8        16     0.4    2}
-    dn_rswitch     {sky130_fd_pr__nfet_01v8        0.75   0.15   1}
-    dn_rcascode    {sky130_fd_pr__nfet_01v8        8      0.4    1}
+    dn_switch      {sky130_fd_pr__nfet_01v8        3      0.15   2}
+    dn_cascode     {sky130_fd_pr__nfet_01v8        32     0.8    4}
+    dn_rswitch     {sky130_fd_pr__nfet_01v8        1.5    0.15   1}
+    dn_rcascode    {sky130_fd_pr__nfet_01v8        16     0.8    2}
+    dn_bootstrap   {sky130_fd_pr__cap_mim_m3_1     3      3      1}
 }
 
 # SPACING
@@ -23,6 +26,8 @@ set ring_clear 1.2      ;# guard ring centre line to the nearest gate row
 set channel 2.4         ;# between the two guard rings' centre lines
 set pin_out 0.6         ;# how far a port wire runs past a guard ring
 set cascode_reach 1.8   ;# cascode drain metal above the diffusion edge, over all output straps
+set stack_gap 0.3       ;# switch pair to the stack that lifts a source node to its capacitor
+set plate_clear 1.55    ;# from that stack to the MIM, so that its third metal is 1.34 clear (capm.11)
 
 # GEOMETRY HELPERS
 proc grid {value} {
@@ -82,6 +87,13 @@ proc strap {y from to vias} {
     foreach left [lrange $vias 0 end-1] right [lrange $vias 1 end] {
         if {$right - $left < 0.7} { hwire m2 $left $right $y 0.26 }
     }
+}
+
+# The third metal runs down from the cut to make up the minimum area (met3.6).
+proc via3 {x y} {
+    pad via3 $x $y 0.32 0.32
+    rect m3 [expr {[grid $x] - 0.19}] [expr {[grid $y] - 0.49}] [expr {[grid $x] + 0.19}] [expr {[grid $y] + 0.17}]
+    pad m4 $x $y 0.33 0.33
 }
 
 proc stack {x y} {
@@ -180,6 +192,44 @@ proc draw_device {name} {
         columns $columns gates $gates]
 }
 
+# The kit's MIM, turned a quarter clockwise so that its bottom plate contact faces the
+# cascodes. Boxes are kept in that turned frame, relative to the cell origin.
+proc draw_capacitor {name} {
+    global device info
+    lassign $device($name) model width length
+    set cell opatrak_core_$name
+    load $cell
+    box values 0 0 0 0
+    sky130::${model}_draw [dict merge [sky130::${model}_defaults] [dict create w $width l $length]]
+
+    set boxes [dict create]
+    foreach {key layer grow} {capm mimcap 0 plate m3 0 top mimcc 0.005} {
+        lassign [bbox_of $layer] x0 y0 x1 y1
+        dict set boxes $key [list [expr {$y0 - $grow}] [expr {-$x1 - $grow}] [expr {$y1 + $grow}] [expr {-$x0 + $grow}]]
+    }
+    set info($name) [dict merge $boxes [dict create cell $cell]]
+}
+
+proc shift_box {box dx dy} {
+    lassign $box x0 y0 x1 y1
+    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+}
+
+# Capacitor with its MIM centred on x and its third metal starting at bottom
+proc place_capacitor {name x bottom} {
+    global info
+    set d $info($name)
+    lassign [dict get $d capm] x0 - x1 -
+    lassign [dict get $d plate] - y0 - -
+    set ox [grid [expr {$x - ($x0 + $x1) / 2.0}]]
+    set oy [grid [expr {$bottom - $y0}]]
+    box values 0 0 0 0
+    getcell [dict get $d cell] 90 child 0 0 parent ${ox}um ${oy}um
+    set placed [dict create]
+    foreach key {capm plate top} { dict set placed $key [shift_box [dict get $d $key] $ox $oy] }
+    return $placed
+}
+
 # Diffusion centred on x, gate contacts on y. Even columns, the outer ones, are sources.
 proc place {name x y} {
     global info
@@ -255,14 +305,21 @@ proc draw_side {side pitch} {
     }
 
     # SWITCH ROW
+    # The switches sit low, close over the cascodes, so that the source nodes stay short.
+    # The bootstrap capacitors stand beside them, and the gate lanes pass over the taller.
     set switch_gate 0
+    set cascode_top 0
     foreach path $paths {
         set kind [expr {$path eq "R" ? "r" : ""}]
         set d $info(${side}_${kind}switch)
-        set needed [expr {[dict get [dict get $cascode $path] top] + 1.0 - [dict get $d bottom]}]
-        set switch_gate [expr {max($switch_gate, $needed)}]
+        set top [dict get [dict get $cascode $path] top]
+        set switch_gate [expr {max($switch_gate, $top + 1.0 - [dict get $d bottom])}]
+        set cascode_top [expr {max($cascode_top, $top)}]
     }
+    lassign [dict get $info(${side}_bootstrap) plate] - low - high
+    set capacitor_bottom [grid [expr {$cascode_top + 0.6}]]
     set switch_gate [grid $switch_gate]
+    set row_top [grid [expr {max($switch_gate, $capacitor_bottom + $high - $low + 0.3)}]]
     set shortest 1e9
     foreach path $paths {
         set kind [expr {$path eq "R" ? "r" : ""}]
@@ -273,10 +330,20 @@ proc draw_side {side pitch} {
     set switch_top [dict get [dict get $switch R] top]
     set strap_y [grid [expr {$switch_top - $shortest / 2.0}]]
 
+    # O paths have their capacitor on the left, I paths on the right, so that each lies
+    # outside its group's switch pair.
+    set facing [dict create A.O -1 A.I 1 B.O -1 B.I 1]
+    set stack_x [dict create]
+    foreach path [dict keys $facing] {
+        set placed [dict get $switch $path]
+        dict set stack_x $path [grid [expr {[dict get $placed x] + [dict get $facing $path] * \
+            ([dict get $placed width] / 2.0 + $::stack_gap)}]]
+    }
+
     # TRACKS AND UNIT ROW
-    set lane_y [list [grid [expr {$switch_gate + 0.65}]] [grid [expr {$switch_gate + 1.2}]]]
-    set track_y [dict create R [grid [expr {$switch_gate + 1.85}]] B [grid [expr {$switch_gate + 2.35}]] \
-        A [grid [expr {$switch_gate + 3.35}]]]
+    set lane_y [list [grid [expr {$row_top + 0.65}]] [grid [expr {$row_top + 1.2}]]]
+    set track_y [dict create R [grid [expr {$row_top + 1.85}]] B [grid [expr {$row_top + 2.35}]] \
+        A [grid [expr {$row_top + 3.35}]]]
     set tap_y [grid [expr {[dict get $track_y A] + 0.6}]]
     set unit_bottom [grid [expr {$tap_y + 0.55}]]
     set unit_gate [grid [expr {$unit_bottom - [dict get $info($unit) bottom]}]]
@@ -293,7 +360,9 @@ proc draw_side {side pitch} {
 
     # GUARD RING
     set half_row [expr {3 * $unit_pitch + [dict get $info($unit) width] / 2.0}]
-    set half_cluster [expr {2 * $pitch + $pitch / 2.0}]
+    lassign [dict get $info(${side}_bootstrap) plate] left - right -
+    set half_switch [expr {[dict get $info(${side}_switch) width] / 2.0}]
+    set half_cluster [expr {2 * $pitch + max($pitch / 2.0, $half_switch + $::stack_gap + $::plate_clear + $right - $left)}]
     set ring_right [grid [expr {max($half_row, $half_cluster) + 1.2}]]
     set ring_left [expr {-$ring_right}]
     set ring_top [grid [expr {$unit_gate + 2.4}]]
@@ -389,34 +458,72 @@ proc draw_side {side pitch} {
     foreach x $xs { via1 $x $strap_y }
 
     # SWITCH TO CASCODE
+    set middle [dict create]
     foreach path $paths {
         set upper [dict get $switch $path]
         set lower [dict get $cascode $path]
-        set middle [grid [expr {[dict get $lower top] + 0.5}]]
-        foreach x [dict get $upper drains] { vwire m1 $x $middle [dict get $upper bottom] 0.23 }
-        foreach x [dict get $lower sources] { vwire m1 $x [expr {[dict get $lower top] - 0.3}] $middle 0.23 }
-        lassign [span [concat [dict get $upper drains] [dict get $lower sources]]] from to
-        hwire m1 [expr {$from - 0.115}] [expr {$to + 0.115}] $middle 0.23
+        set y [grid [expr {[dict get $lower top] + 0.5}]]
+        dict set middle $path $y
+        foreach x [dict get $upper drains] { vwire m1 $x $y [dict get $upper bottom] 0.23 }
+        foreach x [dict get $lower sources] { vwire m1 $x [expr {[dict get $lower top] - 0.3}] $y 0.23 }
+        set xs [concat [dict get $upper drains] [dict get $lower sources]]
+        if {[dict exists $stack_x $path]} { lappend xs [dict get $stack_x $path] }
+        lassign [span $xs] from to
+        hwire m1 [expr {$from - 0.115}] [expr {$to + 0.115}] $y 0.23
+    }
+
+    # BOOTSTRAP CAPACITORS
+    # The top plate takes the source node from a stack beside the switches, on fourth
+    # metal. The bottom plate rises on third metal to the gate lane of the group's other
+    # path.
+    set lanes [dict create A.O [lindex $lane_y 0] A.I [lindex $lane_y 1] \
+        B.I [lindex $lane_y 0] B.O [lindex $lane_y 1]]
+    set partner [dict create A.O A.I A.I A.O B.O B.I B.I B.O]
+    set taps [dict create]
+    foreach path [dict keys $facing] {
+        set direction [dict get $facing $path]
+        set x [dict get $stack_x $path]
+        set y [dict get $middle $path]
+        lassign [dict get $info(${side}_bootstrap) capm] left - right -
+        set centre [expr {$x + $direction * ($::plate_clear + ($right - $left) / 2.0)}]
+        set placed [place_capacitor ${side}_bootstrap $centre $capacitor_bottom]
+
+        stack $x $y
+        via3 $x $y
+        lassign [dict get $placed top] left bottom right -
+        set wire_y [expr {$bottom + 0.15}]
+        vwire m4 $x [expr {$y - 0.165}] [expr {$wire_y + 0.15}] 0.3
+        hwire m4 $x [expr {$direction < 0 ? $right - 0.3 : $left + 0.3}] $wire_y 0.3
+
+        set other [dict get $partner $path]
+        set tab [grid $centre]
+        lassign [dict get $placed plate] - - - plate_top
+        vwire m3 $tab [expr {$plate_top - 0.3}] [dict get $lanes $other] 0.33
+        via2 $tab [dict get $lanes $other]
+        dict lappend taps $other $tab
     }
 
     # SWITCH GATES
-    set lanes [dict create A.O [lindex $lane_y 0] A.I [lindex $lane_y 1] \
-        B.I [lindex $lane_y 0] B.O [lindex $lane_y 1]]
+    # Both lanes of a group run the same length, over both of its capacitors.
     set ports [dict create]
-    foreach path {A.O A.I B.O B.I} {
-        set placed [dict get $switch $path]
-        set x [dict get $placed x]
-        set y [dict get $lanes $path]
-        gate_bar $placed
-        vwire m1 $x $switch_gate $y 0.23
-        via1 $x $y
-        if {[string index $path 0] eq "A"} {
-            set end [expr {$ring_left - $pin_out}]
-        } else {
-            set end [expr {$ring_right + $pin_out}]
+    foreach group {A B} {
+        set end [expr {$group eq "A" ? $ring_left - $pin_out : $ring_right + $pin_out}]
+        set xs {}
+        foreach path [list $group.O $group.I] {
+            lappend xs [dict get [dict get $switch $path] x] {*}[dict get $taps $path]
         }
-        hwire m2 $x $end $y 0.14
-        dict set ports $path [list m2 $end $y]
+        lassign [span $xs] from to
+        lassign [span [list [expr {$from - 0.185}] [expr {$to + 0.185}] $end]] from to
+        foreach path [list $group.O $group.I] {
+            set placed [dict get $switch $path]
+            set x [dict get $placed x]
+            set y [dict get $lanes $path]
+            gate_bar $placed
+            vwire m1 $x $switch_gate $y 0.23
+            via1 $x $y
+            hwire m2 $from $to $y 0.14
+            dict set ports $path [list m2 $end $y]
+        }
     }
     gate_bar [dict get $switch R] $rail_x $rail_x
     stack $rail_x $switch_gate
@@ -472,15 +579,24 @@ proc draw_side {side pitch} {
 }
 
 # TOP
-foreach name [array names device] { draw_device $name }
-
-# Both sides share one path pitch, so that the channel's wires run straight across.
-set widest 0
 foreach name [array names device] {
-    if {[string match *unit $name]} continue
-    set widest [expr {max($widest, [dict get $info($name) width])}]
+    if {[string match *bootstrap $name]} { draw_capacitor $name } else { draw_device $name }
 }
-set path_pitch [expr {0.04 * ceil(max($widest + $path_gap, 2.8) / 0.04 - 1e-9)}]
+
+# Both sides share one path pitch, so that the channel's wires run straight across. An
+# inner capacitor must also keep clear of the replica's third-metal drops, a quarter pitch
+# from the centre.
+set pitch 2.8
+foreach name [array names device] {
+    if {[string match *unit $name] || [string match *bootstrap $name]} continue
+    set pitch [expr {max($pitch, [dict get $info($name) width] + $path_gap)}]
+}
+foreach side {up dn} {
+    lassign [dict get $info(${side}_bootstrap) capm] left - right -
+    set reach [expr {[dict get $info(${side}_switch) width] / 2.0 + $stack_gap + 2 * $plate_clear + $right - $left + 0.15}]
+    set pitch [expr {max($pitch, $reach / 0.75)}]
+}
+set path_pitch [expr {0.04 * ceil($pitch / 0.04 - 1e-9)}]
 
 set up_ports [draw_side up $path_pitch]
 set dn_ports [draw_side dn $path_pitch]
@@ -519,9 +635,9 @@ stack $x 0
 
 # PORTS
 foreach {side key name} {
-    up gate UPG  up replica_gate UPR  up cascode VCP  up rail VDD  up out OUTU
+    up gate UPG  up replica_gate UPR  up cascode VCU  up rail VDD  up out OUTU
     up A.O UPN_A  up A.I UPI_A  up B.O UPN_B  up B.I UPI_B  up idle IDLE  up rep REP
-    dn gate VBN  dn cascode VCN  dn rail VSS  dn out OUTD
+    dn gate VBN  dn cascode VCD  dn rail VSS  dn out OUTD
     dn A.O DNP_A  dn A.I DNI_A  dn B.O DNP_B  dn B.I DNI_B
 } {
     set ports [set ${side}_ports]
