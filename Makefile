@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/opatrak.toml
 
-.PHONY: all check test corners layout clean
+.PHONY: all check test corners layout render clean
 
 # The whole pump doing its job at the typical corner
 all:
@@ -36,6 +36,10 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/opatrak_core.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/opatrak_core.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS came out" >&2; exit 1; }
+
+# A picture of the drawn core, build/layout/opatrak_core.png
+render:
+	$${PYTHON_EXE:-python3} layout/render.py
 
 clean:
 	rm -rf build spec
