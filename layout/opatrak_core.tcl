@@ -231,6 +231,8 @@ proc place_capacitor {name x bottom} {
 }
 
 # Diffusion centred on x, gate contacts on y. Even columns, the outer ones, are sources.
+# Every second copy is mirrored, so that neighbouring copies face drain to drain and
+# the source node keeps away from the joined drain.
 proc place {name x y} {
     global info
     set d $info($name)
@@ -242,17 +244,20 @@ proc place {name x y} {
     set gates {}
     for {set k 0} {$k < $copies} {incr k} {
         set offset [expr {($k - ($copies - 1) / 2.0) * [dict get $d step]}]
-        set ox [grid [expr {$x + $offset - [dict get $d centre]}]]
+        set sense [expr {$k % 2 ? -1 : 1}]
+        set ox [grid [expr {$x + $offset - $sense * [dict get $d centre]}]]
         box values 0 0 0 0
-        getcell [dict get $d cell] child 0 0 parent ${ox}um ${oy}um
-        set centre [expr {$ox + [dict get $d centre]}]
+        getcell [dict get $d cell] [expr {$sense < 0 ? "h" : "0"}] child 0 0 parent ${ox}um ${oy}um
+        set centre [expr {$ox + $sense * [dict get $d centre]}]
         set j 0
         foreach column [dict get $d columns] {
-            if {$j % 2 == 0} { lappend sources [expr {$centre + $column}] } else { lappend drains [expr {$centre + $column}] }
+            set column [expr {$centre + $sense * $column}]
+            if {$j % 2 == 0} { lappend sources $column } else { lappend drains $column }
             incr j
         }
-        foreach gate [dict get $d gates] { lappend gates [expr {$centre + $gate}] }
+        foreach gate [dict get $d gates] { lappend gates [expr {$centre + $sense * $gate}] }
     }
+    set gates [lsort -real $gates]
     set x [grid $x]
     return [dict create x $x gate $y sources $sources drains $drains gates $gates \
         bottom [expr {$y + [dict get $d bottom]}] top [expr {$y + [dict get $d top]}] \
