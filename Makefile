@@ -6,13 +6,13 @@ MAIN := signoff/opatrak.toml
 
 .PHONY: all check test corners layout render clean
 
-# The whole pump doing its job at the typical corner
-all:
+# The whole pump doing its job at the typical corner, with the core extracted
+all: layout
 	$(SIGNOFF) sim $(MAIN) function --corner tt
 
-# The known-answer tests, the pending list, then the sign-off of every configuration.
-# SIGNOFF FAIL and SIGNOFF ERROR exit non-zero and stop here.
-check: test
+# The known-answer tests, the core's layout, the pending list, then the sign-off of every
+# configuration. SIGNOFF FAIL and SIGNOFF ERROR exit non-zero and stop here.
+check: test layout
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 	for config in $(CONFIGS); do \
@@ -25,7 +25,7 @@ test:
 
 # The crossings of the specification's ranges that CI does not run, each block's shortest
 # bench once. The results are recorded in the design notes, "Crossings of the ranges".
-corners:
+corners: layout
 	@mkdir -p build
 	tclsh tests/corners.tcl $(SIGNOFF) signoff/crossings/opatrak.toml | tee build/corners.log
 
