@@ -13,10 +13,10 @@ close $channel
 set renames {
     {^XMUA[12]$}   2 vddua
     {^XMDA[12]$}   2 vssda
-    {^XMUCOA[12]$} 0 outua
-    {^XMUCIA[12]$} 0 idleua
-    {^XMDCOA[12]$} 0 outda
-    {^XMDCIA[12]$} 0 idleda
+    {^XMUCOA[12]?$} 0 outua
+    {^XMUCIA[12]?$} 0 idleua
+    {^XMDCOA[12]?$} 0 outda
+    {^XMDCIA[12]?$} 0 idleda
 }
 set senses {
     "VSUNITA VDD vddua 0"
@@ -44,8 +44,8 @@ foreach line $lines {
     }
     lappend output $line
 }
-if {$found != 12} {
-    puts stderr "split_paths: expected 12 devices of group A, found $found"
+if {$found != 12 && $found != 8} {
+    puts stderr "split_paths: expected 12 devices of group A (8 where each path has one cascode), found $found"
     exit 1
 }
 file mkdir $root/build/probes
