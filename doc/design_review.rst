@@ -8,8 +8,13 @@ not built yet and is on the pending list. Finding 14 comes from a second reading
 plan (its case 1), and it was simulated on the first circuit: with C_C on the sense gate,
 as the plan first had it, the loop bench at tt read a crossover of 18.1 to 19.7 MHz and
 margins of 74 to 75 deg, against 2.97 to 3.24 MHz and 66 to 67 deg for the circuit as
-built (signoff run on the circuits of commit bfd9668). No limit of the specification was
-eased for any of them.
+built (signoff run on the circuits of commit bfd9668).
+
+Findings 15 to 25 come from the review of the plan's revision after the first circuit
+(numbered 14 to 24 there): the cause of the charge gain lost at ff_hot, the bench that
+reads it, the headroom at the range ends, a closed loop around the first circuit with
+narrow pulses, and a first trial of the switches below per-group cascodes. No limit of
+the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -131,3 +136,93 @@ eased for any of them.
        -180 deg) and miller_cap_on_sense_pin (C_C moved onto REPS: the probe reads 18.1 to
        19.7 MHz and 74 to 75 deg at tt, loop bench on a patched copy through signoff
        sim, and replica_crossover fails)
+   * - 15
+     - The node between cascode and switches follows OUT while steered to OUT and IDLE
+       while steered away, so the side that switches while OUT and IDLE differ sends
+       that node's charge to the wrong place. The charge gain read 87 to 88 uA at ff_hot
+       on the first circuit.
+     - high
+     - Switches below the cascodes: each group of two units steers its joined drain
+       through a triode switch pair to two cascodes, one on OUT and one on IDLE, so the
+       conducting cascode holds the switch node whatever OUT does.
+     - function bench (function, function_typical) at every corner and output position
+       on the extracted core, and the crossings (make corners)
+   * - 16
+     - A function window that ends before the filter settles counts OUT's own charge as
+       lost: 200 fF on OUT took 7.4 uA off a reading over 10 ns cycles.
+     - medium
+     - The function bench runs trains with a 40 ns tail and restores the filter to the
+       set point in each tail, so OUT ends every window where it began.
+     - known-answer cases function_output_capacitance (200 fF reads the full gain within
+       1 %) and function_alternating_output_capacitance (the 10 ns-cycle form reads
+       91.85 uA, low by the charge on the 200 fF)
+   * - 17
+     - With the steering devices as the cascodes, driven between the rail and a reduced
+       on level, the driver's last stage cannot pull an UP gate to its on level at
+       ff_hot within a pulse.
+     - high
+     - That form was not built.
+     - none needed; recorded so that the form is not tried again without a new driver
+   * - 18
+     - No plain follower makes the reduced on levels of that form at ss_cold, and
+       holding them within 10 mV against both groups' gate charge costs 80 to 300 uA.
+     - high
+     - As finding 17.
+     - as finding 17
+   * - 19
+     - Settled 40 ns cycles would read line loading, IDLE's recovery and the driver's
+       duty at a quarter of the pump's rate.
+     - medium
+     - Trains of four 100 MHz cycles of one sign, each followed by 40 ns without pulses.
+     - function bench (function, function_typical); the model bench is not built yet
+   * - 20
+     - A net 1 ns pulse moves OUT 91 mV past its set point, so a stack budgeted at the
+       range ends leaves the cascode in triode at the peaks, and the units' node follows
+       OUT again. Four cycles of one sign add about 27 mV more.
+     - medium
+     - The core's cascodes have lines of their own (VCU, VCD) that split the stack
+       between units and cascodes at every corner, and the cascodes are 0.8 um long for
+       their gain near the knee.
+     - the project's row headroom (largest change of I_UP or I_DN from mid-range over
+       0.4 V to VDD - 0.4 V, 1 % or less at every corner, dc bench), and function at
+       vpos 0 and 1
+   * - 21
+     - A replica stack at a group's width runs at half a group's density, so its drain
+       sits about 40 mV off the main units' and the UP/DN ratio moves by 0.29 % at
+       ff_hot.
+     - medium
+     - The replica's switch and cascode are one finger of a group path's two.
+     - dc bench (updn_mismatch) at ff_hot, and the core's own row core_mismatch
+   * - 22
+     - Output current starts about 200 ps after the pin rises, so narrow pulses from a
+       phase detector near lock fall into a dead zone (0 fC from 150 ps pulses at
+       ss_cold on the first circuit).
+     - high
+     - The driver's delay from pin to output current is as short as the sizes allow,
+       and is recorded at tt, ss_cold and ff_hot (design notes).
+     - the project's rows narrow_net_charge (300 ps pulses, 10 fC or less) and
+       narrow_gain (+-100 ps on 300 ps pulses, 90 to 110 uA), at every corner and
+       output position
+   * - 23
+     - The steering pair broke before it made, so the switch node was pulled away and
+       recovered as a 250 uA spike.
+     - medium
+     - The driver closes a group's new path before it opens the old one.
+     - narrow_net_charge, narrow_gain and net_charge
+   * - 24
+     - UP's current fell 44 ps after DN's at turn-off, so OUT rippled by 5 to 25 mV in a
+       reference cycle with no net charge to show it.
+     - medium
+     - The same driver delay on both sides at every corner.
+     - the project's row turnoff_skew (20 ps or less, from the side currents); the
+       charge bench also prints ripple_mv
+   * - 25
+     - In the new form the off cascode's source sags until the cascode stops, and at
+       each turn-on the units' joined drain shares charge with it and recovers through
+       the cascode over about a nanosecond. A first trial read 92.5 to 95.3 uA.
+     - high
+     - A bootstrap capacitor from each path's cascode source to the other path's switch
+       gate pushes the source below cut-off as its switch opens and returns the same
+       charge as it closes, so the joined drain does not dip (design notes).
+     - function, narrow_gain, net_charge; the probe of the charge by path
+       (signoff/probes/paths.toml)
