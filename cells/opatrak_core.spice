@@ -43,8 +43,8 @@ XMDCOA1 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=
 XMDCOA2 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIA1 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIA2 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
-XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ 13 fF, as the UP side
-XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF: 13 fF pushed the source above OUT at the bottom of the range at ff_hot
+XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * DN GROUP B
 XMDB1 jdb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -57,8 +57,8 @@ XMDCOB1 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=
 XMDCOB2 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIB1 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIB2 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
-XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * REPLICA
 * One unit of each side with one switch, held on, and one cascode, so that its densities are a group's

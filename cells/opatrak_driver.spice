@@ -1,47 +1,49 @@
-* Opatrak switch driver: true and complement gate levels for the two steering pairs.
-* Each side has the same three stages, so UP and DN see the same delay from their pins:
-*   stage 1, an inverter that buffers the pin (it comes through 1 kohm from the PFD);
-*   stage 2, an inverter beside an always-on transmission gate of about the same delay, so
-*   the two phases cross mid-supply within 40 ps of each other at tt, ss_cold and ff_hot;
-*   stage 3, the output inverters; the same small pair on both sides, which gave the least
-*   net charge of the sizes tried (see the design notes).
-* UPN and DNP close the output switches while UP or DN is high; UPI and DNI close the
-* idle switches otherwise. UPN = not UP, UPI = UP, DNP = DN, DNI = not DN.
 .subckt opatrak_driver VDD VSS UP DN UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B
 
 * UP SIDE
-XUA1 ua UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ small, so the 1 kohm pin resistor and this gate make a few ps
-XUA2 ua UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the NMOS for equal rise and fall
-XUB1 ub ua VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ stage 2 inverter, the true phase
-XUB2 ub ua VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XUT1 ua VDD uc VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ always-on gate with the inverter's delay, the complement phase
-XUT2 ua VSS uc VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* Stage 3 on this side drives the 10/0.35 PMOS switches. Wider pairs here (up to 2.6/5.2) gave
-* sharper UP edges than DN ones and raised the net charge at tt from 1.5 to 4.2 fC (vpos = 0.5,
-* with the UP cascodes of 36/0.4 of that time).
-XUO1A UPN_A ub VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the output switch; smallest ratioed pair, as above
-XUO1B UPN_B ub VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XUO2A UPN_A ub VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XUO2B UPN_B ub VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XUI1A UPI_A uc VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the 10/0.35 idle switch
-XUI1B UPI_B uc VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XUI2A UPI_A uc VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XUI2B UPI_B uc VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Two branches from the pin, each three stages: an always-on transmission gate and two
+* inverters for the IDLE-path gates (UPI = UP), three inverters for the OUT-path gates
+* (UPN = not UP). The gate stands in for an inverter's delay so that both phases cross
+* together. Ratios were searched by simulation at tt, ss_cold and ff_hot for the least
+* skew and net charge with both paths overlapping at each edge (design notes).
+XUGN UP VDD ug VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ always on, with the PMOS beside it about one inverter's delay
+XUGP UP VSS ug VDD sky130_fd_pr__pfet_01v8 w=2.09 l=0.15 ad=0.6061 as=0.6061 pd=4.76 ps=4.76
+XUAN ua ug VSS VSS sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ IDLE-branch middle stage, sized up for the output pair's load
+XUAP ua ug VDD VDD sky130_fd_pr__pfet_01v8 w=5.74 l=0.15 ad=1.6646 as=1.6646 pd=12.06 ps=12.06
+XUBN ub UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ OUT-branch first stage, small, so the 1 kohm pin resistor sees little load
+XUBP ub UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
+XUCN uc ub VSS VSS sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ OUT-branch middle stage
+XUCP uc ub VDD VDD sky130_fd_pr__pfet_01v8 w=5.74 l=0.15 ad=1.6646 as=1.6646 pd=12.06 ps=12.06
 
 * DN SIDE
-XDA1 da DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as the UP side
-XDA2 da DN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XDB1 db da VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XDB2 db da VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XDT1 da VDD dc VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XDT2 da VSS dc VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XDO1A DNI_A db VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the 3/0.15 idle switch
-XDO1B DNI_B db VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XDO2A DNI_A db VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XDO2B DNI_B db VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XDP1A DNP_A dc VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ drives the 3/0.15 output switch
-XDP1B DNP_B dc VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XDP2A DNP_A dc VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XDP2B DNP_B dc VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* The same two branches: DNP = DN through the gate and two inverters, DNI = not DN.
+XDGN DN VDD dg VSS sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ wider than UP's, since the DN switch gates turn on at a lower level
+XDGP DN VSS dg VDD sky130_fd_pr__pfet_01v8 w=3.14 l=0.15 ad=0.9106 as=0.9106 pd=6.86 ps=6.86
+XDAN da dg VSS VSS sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
+XDAP da dg VDD VDD sky130_fd_pr__pfet_01v8 w=8.86 l=0.15 ad=2.5694 as=2.5694 pd=18.3 ps=18.3 $ strong pull-up: DNP closes the DN OUT path on the rising edge
+XDBN db DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+XDBP db DN VDD VDD sky130_fd_pr__pfet_01v8 w=4.45 l=0.15 ad=1.2905 as=1.2905 pd=9.48 ps=9.48
+XDCN dc db VSS VSS sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
+XDCP dc db VDD VDD sky130_fd_pr__pfet_01v8 w=8.86 l=0.15 ad=2.5694 as=2.5694 pd=18.3 ps=18.3
+
+* OUTPUT STAGES
+* One pair for each gate line of each group, so a later select can hold group B on IDLE
+* with the same load on every line. Each drives two switches, a bootstrap MIM and its wire.
+XUNAN UPN_A uc VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54 $ UPN falls to close the UP OUT path
+XUNAP UPN_A uc VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
+XUIAN UPI_A ua VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+XUIAP UPI_A ua VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
+XDPAN DNP_A da VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ DNP rises to close the DN OUT path; a weak pull-down opens it late, so the paths overlap
+XDPAP DNP_A da VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
+XDIAN DNI_A dc VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XDIAP DNI_A dc VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
+XUNBN UPN_B uc VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+XUNBP UPN_B uc VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
+XUIBN UPI_B ua VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
+XUIBP UPI_B ua VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
+XDPBN DNP_B da VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XDPBP DNP_B da VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
+XDIBN DNI_B dc VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XDIBP DNI_B dc VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
 
 .ends opatrak_driver

@@ -1,10 +1,115 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first circuit was built, with its cause and
-its fix. Figures name the run that gave them: a ``signoff sim`` of the named bench at the
-named corner on the schematic, or a block deck run by hand with ngspice where that is
-said.
+Each entry is a design failure met, with its cause and its fix. Figures name the run that
+gave them: a ``signoff sim`` of the named bench at the named corner (on the extracted core
+once it was drawn, on the schematic before and where that is said), a probe from
+benches/probes (``tclsh benches/probes/run.tcl PATCH BENCH CORNER`` applies a probe patch
+to a copy of the tree and runs one bench on the schematic, and signoff/probes/paths.toml
+splits group A's charge by path), or a commit named with the bench that was run on it.
+The entries of the quiet-steering core come first; those of the first circuit follow
+them as they were written then.
+
+Function bench in trains
+------------------------
+
+The first function bench alternated +1 ns and -1 ns cycles every 10 ns and counted OUT's
+own charge as lost, since no window ended with the filter settled. The bench now runs a
+train of four 100 MHz cycles of one sign, then 40 ns without pulses, then the other sign,
+and takes the charge per cycle over a train and its tail. Two more things were needed:
+
+- Four cycles of one sign move the filter by about 36 mV, and the charge that the pump's
+  own capacitance keeps at the new voltage is not on the filter. An ideal pump with
+  200 fF on its node read 98.2 uA, 1.8 % low. The bench now switches the filter
+  capacitor back to the set point from 40 ns to 70 ns of each 80 ns window, and the same
+  case reads 99.99 uA (known-answer case function_output_capacitance). The old 10 ns
+  form on that network reads 91.85 uA (case function_alternating_output_capacitance).
+- The first pair of trains, taken from the operating point, read up to 1.4 uA off the
+  pairs after it, which agree within 0.02 uA. It is run and not measured.
+
+On the first core (commit 54f355d, with the bench of commit 57ba918 copied in) the two
+forms read, in uA at vpos 0 / 0.5 / 1:
+
+=======  =========================  =========================
+corner   10 ns alternating cycles   trains
+=======  =========================  =========================
+tt       92.27 / 92.87 / 90.62      92.03 / 93.30 / 89.70
+ff_hot   88.39 / 91.32 / 87.30      85.21 / 90.66 / 84.28
+=======  =========================  =========================
+
+The trains read lower at the ends of the range, where four cycles of one sign push OUT
+further past the set point.
+
+The first core's sizes in the new form
+--------------------------------------
+
+Each side became two groups of two units with joined drains, each group steering through
+a triode switch pair to two cascodes, one on OUT and one on IDLE, with the first core's
+sizes (commit 8930098). The function bench read 96.76 / 97.04 / 95.64 uA at tt and
+93.86 / 97.23 / 94.12 uA at ff_hot (vpos 0 / 0.5 / 1). The charge by path (paths probe on
+that commit, tt, vpos 0.5) showed where the rest went:
+
+- While a path is off, its cascode runs on until its source has sagged to about cut-off:
+  1.28 V against 1.563 V when on, for the UP OUT path.
+- At turn-on the joined drain shares charge with that source and dips 38 mV (1.605 V to
+  1.567 V), and recovers through the cascode over about a nanosecond. UP's current into
+  OUT was 29.8 uA 0.2 ns after turn-on and 44.7 uA after 0.8 ns.
+- A 1 ns pulse therefore ends before the recovery does and a 2 ns pulse does not, so
+  the charge per extra nanosecond falls short: UP's group A delivered 47.5 uA of its
+  units' 49.6 uA, DN's 49.4 uA.
+- At ff_hot, vpos 1, UP's group A delivered 44.1 uA. 3.3 uA of the shortfall is the units'
+  own current, which falls as OUT lifts the joined drain through cascodes near their
+  knee.
+
+Bootstrap capacitors on the cascode sources
+-------------------------------------------
+
+The sag cannot be avoided by a current into the source, since any current there flows
+through the cascode into OUT. Instead a capacitor from each path's cascode source to the
+other path's switch gate pushes the source below cut-off as its switch opens, and returns
+the same charge as it closes. The source node is isolated in between, so it comes back
+to the voltage it left, and the joined drain does not dip. On the core as committed
+(paths probe, tt, vpos 0.5, schematic core) the UP current reaches 45 uA 0.2 ns after
+turn-on and the joined drain stays within 10 mV, and group A delivers 50.0 uA of its
+units' 50.0 uA per extra nanosecond.
+
+- MOS capacitors were tried first. A channel moves only about a volt of the gate's swing,
+  and its gate capacitance is paid on the driver's lines whether or not it reaches the
+  source, so eight of them cost about 0.2 mW at 100 MHz. MIM capacitors move the whole
+  swing and cost a few microwatts.
+- A keep-alive current into each OUT-path source (probe keep_alive, 2 uA from ideal
+  sources, with the capacitors removed) bounds the sag but does not recover the charge;
+  the figures are in the entry "Charge gain at the top of the range".
+- 30 fF (UP) and 20 fF (DN) pushed the source below OUT at the top of the range, where
+  the cascode then conducted backwards from OUT while off (ff_hot, vpos 1, commit
+  77af386). 15 fF and 13 fF still cut the cascodes off, and took tt, vpos 1 from 95.7 uA
+  to 99.0 uA (probe large_bootstrap against the tree).
+- Without the capacitors (probe no_bootstrap) the function bench loses 1 to 2 uA at
+  ff_hot, and narrow_gain reads 73.5 to 77.7 uA at ff_hot against 97.0 to 100.8 uA with
+  them (driver of commit 77af386).
+
+Cascode lines of the core's own
+-------------------------------
+
+The first core's VCN and VCP set its cascodes for the old order, unit and cascode below
+the switches. With the switches below the cascodes, those lines left the DN cascode about
+60 mV across it at ff_hot with OUT at its low peak, and its current fell from 48 uA to
+36 uA within the pulse (probe of that time, ff_hot, vpos 0). The core's cascodes now take
+their gates from two lines of their own, each a diode of the cascodes' type and length at
+20 uA: VCU (lvt PMOS 2.5/0.8) and VCD (NMOS 0.9/0.8). The cascodes are 0.8 um long, since
+at 0.4 um the lvt PMOS had an intrinsic gain of 3 to 5 with 0.15 V to 0.2 V across it at
+ff_hot, so the joined drain followed OUT. The UP cascodes stay lvt: the standard PMOS has
+more gain but needs a gate below 0.3 V at ss_cold.
+
+- With VCU's diode at 4/0.8 the UP units sat too close to their knee at ss_cold. The
+  replica loop then needed more gate than the clamp allows: REP sat 17 mV to 27 mV below
+  OUT and the crossover fell to 1.17 to 1.34 MHz, missing replica_crossover (probe
+  up_line_diode_4, loop at ss_cold). At 2.5/0.8 it reads 2.90 to 3.12 MHz there.
+- Unfiltered, the lines raised the noise to 8.02 pA/rtHz at tt (commit 77af386 before
+  the filters, diode 4/0.8) and to 7.43 pA/rtHz with the diode at 2.5/0.8 (probe
+  unfiltered_cascode_lines). The units sit near their knee, so noise on a cascode gate
+  reaches OUT through the units' low output resistance. Each line now has 100 kohm and
+  20 pF, like VBN, and the noise reads 6.93 pA/rtHz (schematic core, tt).
 
 Bias reference left floating
 ----------------------------
@@ -144,7 +249,7 @@ unit drains behind a cascode that has little more than its V_dsat. At vpos = 0 t
 side does the same (85.9 fC per extra nanosecond against 96.5 fC for UP).
 
 Attempt 3 on the function row: wider sources, narrower cascodes
---------------------------------------------------------------
+---------------------------------------------------------------
 
 Copies of the tree tried lower V_dsat at the sources and less capacitance at PX (function
 bench at ff_hot vpos 0 and 1 and at tt and ss_cold at every position, noise at tt, loop
@@ -254,8 +359,8 @@ is now taken within (-180, 180] deg, and the same run reads 73.8 to 75.3 deg. Th
 known-answer case loop_past_turn, whose tables tests/generate_loop_past_turn.tcl writes,
 holds a loop with 435 deg unwrapped and 75 deg of margin.
 
-Crossings of the ranges
------------------------
+Crossings of the ranges, first circuit
+--------------------------------------
 
 ``make corners`` on the circuits of commit bfd9668 ran the dc, charge, loop, buffer,
 startup and function benches at the five crossings that CI does not run (ff_hot_1v62,

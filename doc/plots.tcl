@@ -186,14 +186,17 @@ plot $output/replica_loop_gain.png "Replica loop gain, idle, OUT at VDD/2" "freq
 plot $output/replica_loop_phase.png "Replica loop phase, idle, OUT at VDD/2" "frequency (Hz)" "phase of T (deg)" {1e3 1e9} {-270 45} 1 $phase_series
 
 # FUNCTION
-# Current into the loop filter over one lead and one lag cycle at tt, OUT at VDD/2
+# Current into the loop filter over the second cycle of the measured leading train (from
+# 170 ns) and of the lagging train (from 250 ns), drawn one after the other, tt, VDD/2
 set table [read_table $run/function/tt_vpos_0.5/function.dat current]
 set times {}
 set currents {}
-foreach time [dict get $table scale] current [dict get $table current] {
-    if {$time >= 40e-9 && $time <= 60e-9} {
-        lappend times [expr {1e9 * ($time - 40e-9)}]
-        lappend currents [expr {1e6 * $current}]
+foreach {begin offset} {170e-9 0 250e-9 10e-9} {
+    foreach time [dict get $table scale] current [dict get $table current] {
+        if {$time >= $begin && $time <= $begin + 10e-9} {
+            lappend times [expr {1e9 * ($time - $begin + $offset)}]
+            lappend currents [expr {1e6 * $current}]
+        }
     }
 }
 plot $output/function_current.png "Current into the loop filter, +1 ns then -1 ns, tt" "time (ns)" "current (uA)" {0 20} {-150 150} 0 [list [list "tt" "#1f4e9c" $times $currents]]
