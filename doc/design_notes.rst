@@ -77,39 +77,124 @@ units' 50.0 uA per extra nanosecond.
   and its gate capacitance is paid on the driver's lines whether or not it reaches the
   source, so eight of them cost about 0.2 mW at 100 MHz. MIM capacitors move the whole
   swing and cost a few microwatts.
-- A keep-alive current into each OUT-path source (probe keep_alive, 2 uA from ideal
-  sources, with the capacitors removed) bounds the sag but does not recover the charge;
-  the figures are in the entry "Charge gain at the top of the range".
-- 30 fF (UP) and 20 fF (DN) pushed the source below OUT at the top of the range, where
-  the cascode then conducted backwards from OUT while off (ff_hot, vpos 1, commit
-  77af386). 15 fF and 13 fF still cut the cascodes off, and took tt, vpos 1 from 95.7 uA
-  to 99.0 uA (probe large_bootstrap against the tree).
-- Without the capacitors (probe no_bootstrap) the function bench loses 1 to 2 uA at
-  ff_hot, and narrow_gain reads 73.5 to 77.7 uA at ff_hot against 97.0 to 100.8 uA with
-  them (driver of commit 77af386).
+- A keep-alive current into each OUT-path source (probe keep_alive: 2 uA from ideal
+  sources, with the capacitors removed) bounds the sag but leaves the recovery slow.
+  narrow_gain read 83.8 to 83.9 uA at tt and 80.9 to 81.6 uA at ff_hot, against 77.6 to
+  78.4 and 75.7 to 77.8 uA with neither (probe no_bootstrap) and 95.6 to 96.6 and 96.8 to
+  99.2 uA with the capacitors (the tree, schematic core).
+- With 30 fF (UP) and 20 fF (DN) the kick pushed the UP source below OUT at the top of
+  the range, where the cascode then conducted backwards from OUT while off. The function
+  bench read 93.7 uA at tt, vpos 1, against 98.7 uA for the committed 15 fF (probe
+  large_bootstrap, schematic core).
+- At the bottom of the range the DN kick does the same, upwards. With 13 fF, turnoff_skew
+  read 20.06 ps at ff_hot, vpos 0, narrow_net_charge 7.35 fC and narrow_gain 102.6 uA
+  (probe dn_bootstrap_13); with the committed 9 fF they read 16.59 ps, 4.20 fC and
+  98.3 uA (the tree, schematic core).
+- On the 1 ns function bench the capacitors are worth 0.5 to 1.4 uA (probe no_bootstrap:
+  94.9 / 97.3 / 94.5 uA at ff_hot against 96.4 / 98.4 / 94.9 uA).
 
 Cascode lines of the core's own
 -------------------------------
 
 The first core's VCN and VCP set its cascodes for the old order, unit and cascode below
-the switches. With the switches below the cascodes, those lines left the DN cascode about
-60 mV across it at ff_hot with OUT at its low peak, and its current fell from 48 uA to
-36 uA within the pulse (probe of that time, ff_hot, vpos 0). The core's cascodes now take
-their gates from two lines of their own, each a diode of the cascodes' type and length at
-20 uA: VCU (lvt PMOS 2.5/0.8) and VCD (NMOS 0.9/0.8). The cascodes are 0.8 um long, since
-at 0.4 um the lvt PMOS had an intrinsic gain of 3 to 5 with 0.15 V to 0.2 V across it at
-ff_hot, so the joined drain followed OUT. The UP cascodes stay lvt: the standard PMOS has
-more gain but needs a gate below 0.3 V at ss_cold.
+the switches. The core's cascodes now take their gates from two lines of their own, each
+a diode of the cascodes' type and length at 20 uA: VCU (lvt PMOS 2.5/0.8) and VCD (NMOS
+0.9/0.8). Each line sets the cascodes' sources, and with them the units' joined drain,
+about 0.22 V from its rail, which splits the stack between units and cascodes at the range
+ends. The cascodes are 0.8 um long, so that the joined drain follows OUT less when the
+cascode is near its knee: at 0.4 um (probe short_up_cascodes) the function bench read
+92.8 uA at ff_hot, vpos 1, against 94.9 uA (schematic core). The UP cascodes stay lvt,
+since a standard PMOS cascode would need a gate line below 0.3 V at ss_cold. The DN line
+made as VCN is (probe dn_line_as_vcn) reads within 0.4 uA of VCD at tt and ff_hot on the
+function bench, and VCD was kept for its own filter and its tracking of the cascodes.
 
 - With VCU's diode at 4/0.8 the UP units sat too close to their knee at ss_cold. The
   replica loop then needed more gate than the clamp allows: REP sat 17 mV to 27 mV below
   OUT and the crossover fell to 1.17 to 1.34 MHz, missing replica_crossover (probe
   up_line_diode_4, loop at ss_cold). At 2.5/0.8 it reads 2.90 to 3.12 MHz there.
-- Unfiltered, the lines raised the noise to 8.02 pA/rtHz at tt (commit 77af386 before
-  the filters, diode 4/0.8) and to 7.43 pA/rtHz with the diode at 2.5/0.8 (probe
+- Unfiltered, the lines raised the noise to 7.43 pA/rtHz at tt (probe
   unfiltered_cascode_lines). The units sit near their knee, so noise on a cascode gate
   reaches OUT through the units' low output resistance. Each line now has 100 kohm and
   20 pF, like VBN, and the noise reads 6.93 pA/rtHz (schematic core, tt).
+
+Switch driver for narrow pulses
+-------------------------------
+
+The first circuit's driver (three inverter stages a side, the same small pair at the end)
+left 340 ps to 400 ps from pin to output current and slow edges on the switch gates,
+which now also carry the bootstrap capacitors. Pulses of 200 ps lost most of their
+charge: narrow_gain read 148 to 149 uA at tt and 139 to 141 uA at ss_cold, and at ss_cold
+UP's current never reached half its level in a 300 ps pulse (commit 3a5e5cf, narrow and
+narrow_function).
+
+The driver now has two branches a side from the pin, each three stages: an always-on
+transmission gate and two inverters for the IDLE-path gates, three inverters for the
+OUT-path gates, and one output pair for each gate line of each group. The sizes give each
+group's paths an overlap at both edges, the path that turns on closing before the other
+opens, and equal turn-off on the two sides at tt, ss_cold and ff_hot. They were set by
+simulating the charge and narrow benches over those corners, and their figures are in the
+results tables. The pin-to-current delays on the charge bench (1 ns pulses, vpos 0.5, on
+the extracted core) are:
+
+=======  =====  ======  =====  ======  ==============
+corner   UP on  UP off  DN on  DN off  turn-off skew
+=======  =====  ======  =====  ======  ==============
+tt       205    182     204    171     +4.5 ps
+ss_cold  274    235     256    243     -13.0 ps
+ff_hot   186    162     188    135     +19.2 ps
+=======  =====  ======  =====  ======  ==============
+
+The delays are in ps from each pin's 50 % crossing to its side's current at half its
+level; the skew is UP's turn-off less DN's, in time (signoff run of the commit that the
+results tables name).
+
+With this driver the pump takes 1.02 mW at tt (power row, limit 1.1 mW), against 0.94 mW
+with the first driver; the skew's spread over the corners is the driver's narrowest
+margin, 19.4 ps against 20 ps at ff_hot with OUT at 0.5 V on 300 ps pulses.
+
+Charge gain at the top of the range
+-----------------------------------
+
+The function row is met at every corner and position, but at ff_hot with OUT at
+VDD - 0.5 V it reads 94.01 uA on the extracted core, under the 95 uA that the plan aims for on the schematic so
+that extraction has room. There a +1 ns train takes OUT to about VDD - 0.37 V, the UP
+cascodes sit near their knee and the joined drain follows OUT. The charge by path (paths
+probe, ff_hot, vpos 1, schematic core) gives UP's group A 45.5 uA per extra nanosecond of
+its units' 49.8 uA: 1.4 uA is the units' own current, which falls as the joined drain
+rises, and 2.9 uA is charge that the joined drain and the cascode's source take from OUT
+and give to IDLE at turn-off. DN's group A gives 49.3 uA there. The mirror case, DN at
+ff_hot with OUT at 0.5 V, gives DN's group A 47.1 uA and the row 96.4 uA (vpos 0). Three
+attempts on this point, none adopted:
+
+- UP cascodes a third wider, for less V_SD at 50 uA (probe wide_up_cascodes): 94.88 uA,
+  no change.
+- VCU's diode at 4/0.8, which gives the cascodes more of the stack (probe
+  up_line_diode_4): the replica loop fails replica_crossover at ss_cold, as above.
+- Larger bootstrap capacitors (probe large_bootstrap): 94.93 uA at ff_hot, and tt drops.
+
+The row's limit of 90 uA is met with about 4 uA to spare on the extracted core.
+
+Core layout
+-----------
+
+The core is drawn by layout/opatrak_core.tcl from the kit's device generators: each side
+a row of units in the order D A B R B A D, the switches, bootstrap capacitors and cascodes
+of the two groups and the replica beside it, guard rings, and every port labelled on
+metal. Three things were changed on the way to a clean DRC and LVS and small wiring
+capacitance (signoff run signoff/opatrak_core.toml --only drc,lvs,pex):
+
+- The UP units are four fingers of 22.5/3, since taller fingers broke the latch-up rule
+  LU.3 (tap distance).
+- Group switches and cascodes are drawn as fingers of the replica's width, and the
+  schematic repeats them so. With the DN switch as one 1.5 um finger against the
+  replica's 0.75 um (layout of commit c4189fd), the dc bench on the extracted core read
+  0.78 % of mismatch at ss_cold; as fingers of the replica's width (commit 98bdfb1) it
+  read 0.30 %. Both were run on the previous core's sizes.
+- Unit and cascode contacts carry first metal only where they are wired, which took the
+  joined drain jua from 32.8 fF to 22.6 fF of wiring and OUTU from 13.0 fF to 8.0 fF
+  (``signoff extract`` on the layouts of commits c1d476d and 9838be0).
+
+The schematic's junction areas and perimeters are those of the drawn fingers.
 
 Bias reference left floating
 ----------------------------

@@ -79,12 +79,12 @@ the specification was eased for any of them.
        past its knee at +2 ns near the top of the range, and cycles of one sign walk OUT
        away from its set point.
      - high
-     - The function bench alternates the sign of the phase error. The sources are sized
-       to stay within 3 % of their mid-range current down to 0.4 V and up to VDD - 0.4 V
-       at tt.
-     - function bench (function, function_typical) at vpos 0 and 1; the function row
-       misses at ff_hot with vpos 0 and 1 (2 of 9 points), after three recorded
-       attempts, and is on the pending list
+     - The function bench alternates the sign of the phase error between trains. The
+       sources hold their current within 1 % of its mid-range value from 0.4 V to
+       VDD - 0.4 V at every corner.
+     - function bench (function, function_typical) at vpos 0 and 1, and the project's
+       row headroom; since the core with quiet steering nodes the function row is met
+       at every corner and position (design notes)
    * - 8
      - The DN stack's headroom is worst hot, not cold, since the overdrive rises about
        1.6 times from -40 C to 125 C.
