@@ -117,32 +117,21 @@ append status "Extracted: the core (opatrak_core, Magic, capacitance only), in e
 blocks run as schematics.  \n"
 append status "Pending (signoff/pending): [join $pending {, }]."
 
-# README.md
-set begin "<!-- status: begin -->"
-set end "<!-- status: end -->"
-set readme [read_file $root/README.md]
-set first [string first $begin $readme]
-set last [string first $end $readme]
-if {$first < 0 || $last < $first} { fail "README.md has no status markers" }
-write_file $root/README.md "[string range $readme 0 $first-1]$begin\n$status\n[string range $readme $last end]"
+# Replaces what lies between the begin marker and the end marker of a file, keeping both
+proc replace_section {path begin end body} {
+    set text [read_file $path]
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} { fail "$path has no markers '$begin' and '$end'" }
+    write_file $path "[string range $text 0 $first-1]$begin\n$body[string range $text $last end]"
+}
 
-set begin "<!-- results: written by doc/results.tcl -->"
-set end "<!-- results end -->"
-set readme [read_file $root/README.md]
-set first [string first $begin $readme]
-set last [string first $end $readme]
-if {$first < 0 || $last < $first} { fail "README.md has no results markers" }
-set section "$begin\n\n[join [split $intro \n] { }]\n\n[markdown_table [concat $rows(opatrak) $rows(opatrak_core)]]\n"
-write_file $root/README.md "[string range $readme 0 $first-1]$section[string range $readme $last end]"
-
-# doc/datasheet.rst
-set begin ".. results: written by doc/results.tcl"
-set end ".. results end"
-set sheet [read_file $root/doc/datasheet.rst]
-set first [string first $begin $sheet]
-set last [string first $end $sheet]
-if {$first < 0 || $last < $first} { fail "doc/datasheet.rst has no results markers" }
-set section "$begin\n\n[join [split $intro \n] { }]\n\n[rst_table [concat $rows(opatrak) $rows(opatrak_core)]]\n"
-write_file $root/doc/datasheet.rst "[string range $sheet 0 $first-1]$section[string range $sheet $last end]"
+set intro [join [split $intro \n] { }]
+set tables [concat $rows(opatrak) $rows(opatrak_core)]
+replace_section $root/README.md "<!-- status: begin -->" "<!-- status: end -->" "$status\n"
+replace_section $root/README.md "<!-- results: written by doc/results.tcl -->" "<!-- results end -->" \
+    "\n$intro\n\n[markdown_table $tables]\n"
+replace_section $root/doc/datasheet.rst ".. results: written by doc/results.tcl" ".. results end" \
+    "\n$intro\n\n[rst_table $tables]\n"
 
 puts "results: README.md and doc/datasheet.rst written from the runs of [join $configurations { and }]"
