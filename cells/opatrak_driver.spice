@@ -1,49 +1,66 @@
 .subckt opatrak_driver VDD VSS UP DN UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B
 
 * UP SIDE
-* Two branches from the pin, each three stages: an always-on transmission gate and two
-* inverters for the IDLE-path gates (UPI = UP), three inverters for the OUT-path gates
-* (UPN = not UP). The gate stands in for an inverter's delay so that both phases cross
-* together. Ratios were searched by simulation at tt, ss_cold and ff_hot for the least
-* skew and net charge with both paths overlapping at each edge (design notes).
-XUGN UP VDD ug VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ always on, with the PMOS beside it about one inverter's delay
-XUGP UP VSS ug VDD sky130_fd_pr__pfet_01v8 w=2.09 l=0.15 ad=0.6061 as=0.6061 pd=4.76 ps=4.76
-XUAN ua ug VSS VSS sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ IDLE-branch middle stage, sized up for the output pair's load
-XUAP ua ug VDD VDD sky130_fd_pr__pfet_01v8 w=5.74 l=0.15 ad=1.6646 as=1.6646 pd=12.06 ps=12.06
-XUBN ub UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ OUT-branch first stage, small, so the 1 kohm pin resistor sees little load
-XUBP ub UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.98 l=0.15 ad=0.5742 as=0.5742 pd=4.54 ps=4.54
-XUCN uc ub VSS VSS sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04 $ OUT-branch middle stage
-XUCP uc ub VDD VDD sky130_fd_pr__pfet_01v8 w=5.74 l=0.15 ad=1.6646 as=1.6646 pd=12.06 ps=12.06
+* The idle phase passes an always-on gate and one inverter, the output phase two inverters.
+* Their mean delays (rise and fall) stay within 5 ps of each other from ss_cold to ff_hot.
+* A pair whose mean delays part moves that side's charge per pulse by 0.35 to 0.45 fC for
+* every picosecond, so the two phases are matched in mean delay, not edge by edge.
+
+* Idle phase
+XUG1 UP VDD up_pass VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ the gate's delay stands in for XUB
+XUG2 UP VSS up_pass VDD sky130_fd_pr__pfet_01v8 w=2.14 l=0.15 ad=0.6206 as=0.6206 pd=4.86 ps=4.86 $ with XUG1, sets the phase's mean delay
+XUA1 up_idle_in up_pass VSS VSS sky130_fd_pr__nfet_01v8 w=2.77 l=0.15 ad=0.8033 as=0.8033 pd=6.12 ps=6.12 $ drives both UPI inverters
+XUA2 up_idle_in up_pass VDD VDD sky130_fd_pr__pfet_01v8 w=5.51 l=0.15 ad=1.5979 as=1.5979 pd=11.6 ps=11.6
+
+* Output phase
+XUB1 up_split UP VSS VSS sky130_fd_pr__nfet_01v8 w=1.22 l=0.15 ad=0.3538 as=0.3538 pd=3.02 ps=3.02 $ small, to spare the pin
+XUB2 up_split UP VDD VDD sky130_fd_pr__pfet_01v8 w=2.05 l=0.15 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
+XUC1 up_out_in up_split VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ drives both UPN inverters
+XUC2 up_out_in up_split VDD VDD sky130_fd_pr__pfet_01v8 w=5.05 l=0.15 ad=1.4645 as=1.4645 pd=10.68 ps=10.68
+
+* Output stage, group A
+* Each UP line falls in about 46 ps and rises in about 82 ps (tt). A falling line closes
+* its switch, so the closing path leads the opening one by 10 to 26 ps at mid-supply.
+XUN1A UPN_A up_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.15 ad=1.8705 as=1.8705 pd=13.48 ps=13.48 $ 2.4 times the PMOS's current, for the fast fall
+XUN2A UPN_A up_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XUI1A UPI_A up_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.15 ad=1.8705 as=1.8705 pd=13.48 ps=13.48
+XUI2A UPI_A up_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* Output stage, group B
+XUN1B UPN_B up_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.15 ad=1.8705 as=1.8705 pd=13.48 ps=13.48
+XUN2B UPN_B up_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XUI1B UPI_B up_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.15 ad=1.8705 as=1.8705 pd=13.48 ps=13.48
+XUI2B UPI_B up_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * DN SIDE
-* The same two branches: DNP = DN through the gate and two inverters, DNI = not DN.
-XDGN DN VDD dg VSS sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52 $ wider than UP's, since the DN switch gates turn on at a lower level
-XDGP DN VSS dg VDD sky130_fd_pr__pfet_01v8 w=3.14 l=0.15 ad=0.9106 as=0.9106 pd=6.86 ps=6.86
-XDAN da dg VSS VSS sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
-XDAP da dg VDD VDD sky130_fd_pr__pfet_01v8 w=8.86 l=0.15 ad=2.5694 as=2.5694 pd=18.3 ps=18.3 $ strong pull-up: DNP closes the DN OUT path on the rising edge
-XDBN db DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
-XDBP db DN VDD VDD sky130_fd_pr__pfet_01v8 w=4.45 l=0.15 ad=1.2905 as=1.2905 pd=9.48 ps=9.48
-XDCN dc db VSS VSS sky130_fd_pr__nfet_01v8 w=2.96 l=0.15 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
-XDCP dc db VDD VDD sky130_fd_pr__pfet_01v8 w=8.86 l=0.15 ad=2.5694 as=2.5694 pd=18.3 ps=18.3
+* The same two phases, with the roles swapped: the gate and one inverter make DNP, the two
+* inverters DNI. The DN current falls 9 to 30 ps later after its idle line than the UP
+* current does after its own, so DNI rises 11 to 22 ps ahead of UPI's fall.
 
-* OUTPUT STAGES
-* One pair for each gate line of each group, so a later select can hold group B on IDLE
-* with the same load on every line. Each drives two switches, a bootstrap MIM and its wire.
-XUNAN UPN_A uc VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54 $ UPN falls to close the UP OUT path
-XUNAP UPN_A uc VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
-XUIAN UPI_A ua VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
-XUIAP UPI_A ua VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
-XDPAN DNP_A da VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ DNP rises to close the DN OUT path; a weak pull-down opens it late, so the paths overlap
-XDPAP DNP_A da VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
-XDIAN DNI_A dc VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XDIAP DNI_A dc VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
-XUNBN UPN_B uc VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
-XUNBP UPN_B uc VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
-XUIBN UPI_B ua VSS VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54
-XUIBP UPI_B ua VDD VDD sky130_fd_pr__pfet_01v8 w=8.39 l=0.15 ad=2.4331 as=2.4331 pd=17.36 ps=17.36
-XDPBN DNP_B da VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XDPBP DNP_B da VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
-XDIBN DNI_B dc VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XDIBP DNI_B dc VDD VDD sky130_fd_pr__pfet_01v8 w=12.81 l=0.15 ad=3.7149 as=3.7149 pd=26.2 ps=26.2
+* Output phase
+XDG1 DN VDD dn_pass VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate's delay stands in for XDB
+XDG2 DN VSS dn_pass VDD sky130_fd_pr__pfet_01v8 w=3.02 l=0.15 ad=0.8758 as=0.8758 pd=6.62 ps=6.62
+XDA1 dn_out_in dn_pass VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ drives both DNP inverters
+XDA2 dn_out_in dn_pass VDD VDD sky130_fd_pr__pfet_01v8 w=8.9 l=0.15 ad=2.581 as=2.581 pd=18.38 ps=18.38
+
+* Idle phase
+XDB1 dn_split DN VSS VSS sky130_fd_pr__nfet_01v8 w=1.57 l=0.15 ad=0.4553 as=0.4553 pd=3.72 ps=3.72 $ small, to spare the pin
+XDB2 dn_split DN VDD VDD sky130_fd_pr__pfet_01v8 w=4.36 l=0.15 ad=1.2644 as=1.2644 pd=9.3 ps=9.3
+XDC1 dn_idle_in dn_split VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives both DNI inverters
+XDC2 dn_idle_in dn_split VDD VDD sky130_fd_pr__pfet_01v8 w=7.99 l=0.15 ad=2.3171 as=2.3171 pd=16.56 ps=16.56
+
+* Output stage, group A
+* Mirror of the UP stage: a rising DN line closes its switch, so the rise is the fast edge
+* (46 to 52 ps against about 81 ps at tt), and the closing path leads by 10 to 30 ps.
+XDP1A DNP_A dn_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDP2A DNP_A dn_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 3 times the NMOS's current, for the fast rise
+XDI1A DNI_A dn_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDI2A DNI_A dn_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* Output stage, group B
+XDP1B DNP_B dn_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDP2B DNP_B dn_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XDI1B DNI_B dn_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDI2B DNI_B dn_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 .ends opatrak_driver

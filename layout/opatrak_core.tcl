@@ -16,7 +16,7 @@ array set device {
     dn_cascode     {sky130_fd_pr__nfet_01v8        32     0.8    4}
     dn_rswitch     {sky130_fd_pr__nfet_01v8        1.5    0.15   1}
     dn_rcascode    {sky130_fd_pr__nfet_01v8        16     0.8    2}
-    dn_bootstrap   {sky130_fd_pr__cap_mim_m3_1     2      2      1}
+    dn_bootstrap   {sky130_fd_pr__cap_mim_m3_1     2.75   2.75   1}
 }
 
 # SPACING
