@@ -37,10 +37,10 @@ shell rm -f charge.dat charge.par
 * 20 cycles, the last 10 measured
 * Gear integration, since the trapezoidal rule rings from point to point on the filter
 * nodes and on OUT's current, by up to 1 % of the sensed current. Steps of 10 ps at most
-* put the edge times within 0.5 ps of a run with 5 ps steps. At the default reltol the
-* narrow-pulse gain moved by up to 8 uA and the skew by 4 ps from one run to a near copy;
-* at 1e-4 both hold within 0.3 uA and 0.5 ps (design notes, bench tolerance).
-option method=gear reltol=1e-4
+* put the edge times within 0.5 ps of a run with 5 ps steps. reltol 1e-6, since at 1e-4
+* the narrow-pulse gain and the skew still read about 2 uA and 1 ps off a converged run
+* (design notes, bench tolerance).
+option method=gear reltol=1e-6
 tran 10p 201n 0 10p
 let current = i(vsense)
 let supply = i(vdd)

@@ -15,8 +15,8 @@ XMUCIA1 IDLE VCU suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=5.22 as=6.52
 XMUCIA2 IDLE VCU suia VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=5.22 as=6.525 pd=37.16 ps=46.45
 * The off cascode's source is pushed below cut-off when its switch opens and returned
 * when it closes, by the same charge, so no charge is drawn from the joined drain at turn-on
-XCBUOA suoa UPI_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 13 fF at typical capacitance; 27 fF pushed the source below OUT at the top of the range, where the cascode then conducted backwards
-XCBUIA suia UPN_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCBUOA suoa UPI_A sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ 12 fF at typical capacitance; 27 fF pushed the source below OUT at the top of the range, where the cascode then conducted backwards
+XCBUIA suia UPN_A sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * UP GROUP B
 XMUB1 jub UPG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=3 ad=13.05 as=19.575 pd=91.16 ps=136.74
@@ -29,8 +29,8 @@ XMUCOB1 OUTU VCU suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=5.22 as=6.52
 XMUCOB2 OUTU VCU suob VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=5.22 as=6.525 pd=37.16 ps=46.45
 XMUCIB1 IDLE VCU suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=5.22 as=6.525 pd=37.16 ps=46.45
 XMUCIB2 IDLE VCU suib VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.8 ad=5.22 as=6.525 pd=37.16 ps=46.45
-XCBUOB suob UPI_B sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XCBUIB suib UPN_B sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCBUOB suob UPI_B sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCBUIB suib UPN_B sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 
 * DN GROUP A
 XMDA1 jda VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 25 uA; L 5 holds flicker at 1 MHz and brings sigma_Vt to 0.3 mV
@@ -43,8 +43,8 @@ XMDCOA1 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=
 XMDCOA2 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIA1 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIA2 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
-XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 $ 15 fF at typical capacitance: with 8 fF the narrow-pulse gain read 88 uA at ff_hot, with 18 fF 110 uA at ss_cold
-XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 13 fF at typical capacitance: larger lifts the narrow-pulse gain at ss_cold past 110 uA, smaller drops it at ff_hot below 90 uA
+XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * DN GROUP B
 XMDB1 jdb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -57,8 +57,8 @@ XMDCOB1 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=
 XMDCOB2 OUTD VCD sdob VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIB1 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIB2 IDLE VCD sdib VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
-XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+XCBDOB sdob DNI_B sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCBDIB sdib DNP_B sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * REPLICA
 * One unit of each side with one switch, held on, and one cascode, so that its densities are a group's

@@ -10,13 +10,13 @@ array set device {
     up_cascode     {sky130_fd_pr__pfet_01v8_lvt    72     0.8    8}
     up_rswitch     {sky130_fd_pr__pfet_01v8        4      0.15   1}
     up_rcascode    {sky130_fd_pr__pfet_01v8_lvt    36     0.8    4}
-    up_bootstrap   {sky130_fd_pr__cap_mim_m3_1     2.6    2.6    1}
+    up_bootstrap   {sky130_fd_pr__cap_mim_m3_1     2.45   2.45   1}
     dn_unit        {sky130_fd_pr__nfet_01v8        20     5      2}
     dn_switch      {sky130_fd_pr__nfet_01v8        3      0.15   2}
     dn_cascode     {sky130_fd_pr__nfet_01v8        32     0.8    4}
     dn_rswitch     {sky130_fd_pr__nfet_01v8        1.5    0.15   1}
     dn_rcascode    {sky130_fd_pr__nfet_01v8        16     0.8    2}
-    dn_bootstrap   {sky130_fd_pr__cap_mim_m3_1     2.75   2.75   1}
+    dn_bootstrap   {sky130_fd_pr__cap_mim_m3_1     2.6    2.6    1}
 }
 
 # SPACING
