@@ -41,7 +41,7 @@ Characteristics
 
 .. results: written by doc/results.tcl
 
-From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit fb0ccde, make check, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
+From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit 95d5c54, make check, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - status
    * - largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.016475
+     - 0.016538
      - %
      - ff_hot
      - met on the schematic
@@ -73,25 +73,25 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic
    * - (I_UP - I_DN) over their mean at VDD/2, fixed-seed mismatch
      - at most 1.5
-     - 0.50673
+     - 0.76364
      - %
      - tt, sigma of 50 samples
      - met on the schematic
    * - stretch: largest \|I_UP - I_DN\| over their mean over 0.5 V to VDD - 0.5 V, typical corner
      - at most 0.5
-     - 0.0014436
+     - 0.0014437
      - %
      - tt
      - met on the schematic (stretch)
    * - \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 5.4339
+     - 4.2843
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - mean supply power with the 20 uA reference, pulsing as for net_charge
      - at most 1.1
-     - 1.0176
+     - 1.0275
      - mW
      - tt vpos=0.5
      - met on the schematic
@@ -109,7 +109,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic
    * - phase margin of the idle-drain buffer in unity gain
      - at least 55
-     - 71.664
+     - 71.666
      - deg
      - ff_hot vpos=1
      - met on the schematic
@@ -127,19 +127,19 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic
    * - supply at 90% to the idle drain within 5 mV of the output for good
      - at most 50
-     - 2.98
+     - 2.96
      - us
      - ss_cold vpos=1
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, typical corner, output at VDD/2
      - at least 90, at most 110
-     - 99.513
+     - 99.696
      - uA
      - tt
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 94.011
+     - 94.436
      - uA
      - ff_hot vpos=1
      - met on the schematic
@@ -163,25 +163,25 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.663
+     - 7.3984
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 91.31
+     - 109.72
      - uA
-     - ss_cold vpos=1
+     - ss_cold vpos=0.5
      - met on the schematic
    * - \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 19.413
+     - 19.408
      - ps
-     - ff_hot vpos=0
+     - ss_cold vpos=0.5
      - met on the schematic
-   * - largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
+   * - opatrak_core alone: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.016475
+     - 0.016538
      - %
      - ff_hot
      - met
@@ -192,15 +192,140 @@ The noise figure is an estimate from .noise with the pump held static, both sour
 ngspice has no periodic noise analysis. The model agreement row waits for the real-number
 model, which is not built yet.
 
-Pin-to-current delays on 1 ns pulses, with OUT at VDD/2 (charge bench of the same run):
+.. corners: written by doc/results.tcl
 
-=======  =====  ======  =====  ======
-corner   UP on  UP off  DN on  DN off
-=======  =====  ======  =====  ======
-tt       205    182     204    171
-ss_cold  274    235     256    243
-ff_hot   186    162     188    135
-=======  =====  ======  =====  ======
+The same run, each row's figures at each corner: the least and the greatest over the output positions that the row runs, or its one figure there (mismatch: the sigma of the samples at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 8
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - unit
+   * - updn_mismatch
+     - 0.001444
+     - 0.0001474
+     - 0.01654
+     - %
+   * - pump_current_low
+     - 100.1
+     - 100.7
+     - 99.39
+     - uA
+   * - pump_current_high
+     - 100.3
+     - 100.8
+     - 99.69
+     - uA
+   * - mismatch_sigma
+     - 0.7636
+     - not run
+     - not run
+     - %
+   * - updn_mismatch_stretch
+     - 0.001444
+     - not run
+     - not run
+     - %
+   * - net_charge
+     - 0.5043 to 0.6634
+     - 0.1026 to 0.2026
+     - 2.705 to 4.284
+     - fC
+   * - power
+     - 1.027
+     - not run
+     - not run
+     - mW
+   * - noise
+     - 6.913
+     - not run
+     - not run
+     - pA/rtHz
+   * - pm_replica
+     - 65.83 to 67.1
+     - 70.15 to 71.42
+     - 63.35 to 64.95
+     - deg
+   * - pm_buffer
+     - 71.89 to 80.89
+     - 72.1 to 81.3
+     - 71.67 to 80.55
+     - deg
+   * - startup_bias
+     - 25.24 to 25.32
+     - 23.62 to 23.68
+     - 23.9 to 24.02
+     - us
+   * - startup_replica
+     - 12.22 to 12.52
+     - 10.62 to 10.92
+     - 12.76 to 12.88
+     - us
+   * - startup_buffer
+     - 0.28 to 1.1
+     - 2.46 to 2.96
+     - 0
+     - us
+   * - function_typical
+     - 99.7
+     - not run
+     - not run
+     - uA
+   * - function
+     - 98.29 to 99.7
+     - 98.78 to 100.3
+     - 94.44 to 98.27
+     - uA
+   * - replica_crossover
+     - 3.031 to 3.245
+     - 2.908 to 3.132
+     - 2.724 to 2.916
+     - MHz
+   * - headroom
+     - 0.2011
+     - 0.101
+     - 0.7601
+     - %
+   * - narrow_net_charge
+     - 0.05501 to 0.7553
+     - 0.569 to 0.7938
+     - 2.46 to 7.398
+     - fC
+   * - narrow_gain
+     - 100.1 to 100.2
+     - 108.6 to 109.7
+     - 90.58 to 93.54
+     - uA
+   * - turnoff_skew
+     - 1.316 to 5.806
+     - 16.22 to 19.41
+     - 0.2066 to 12.15
+     - ps
+   * - opatrak_core: core_mismatch
+     - 0.001444
+     - 0.0001474
+     - 0.01654
+     - %
+
+.. corners end
+
+.. delays: written by doc/results.tcl
+
+Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing to its side's current at half its level, and the turn-off skew, UP's current crossing less DN's in time (charge bench of the same run):
+
+=======  =====  ======  =====  ======  ==============
+corner   UP on  UP off  DN on  DN off  turn-off skew
+=======  =====  ======  =====  ======  ==============
+tt       218    174     215    173     -5.4 ps
+ss_cold  289    230     277    243     -18.7 ps
+ff_hot   204    143     195    134     +1.2 ps
+=======  =====  ======  =====  ======  ==============
+
+.. delays end
 
 At the crossings of the ranges (fast and hot at 1.62 V, slow and hot, slow and cold at
 1.98 V, and passives against the transistors' corner) the figures are in the design
@@ -234,7 +359,7 @@ Plots
 
 .. figure:: plots/core_layout.png
 
-   The drawn core, 8360 um^2: the UP units (top) and DN units (bottom) in the order
+   The drawn core, 8421 um^2 (signoff run of commit 95d5c54): the UP units (top) and DN units (bottom) in the order
    D A B R B A D, with the groups' switches, bootstrap capacitors and cascodes and the
    replica's between them (``make layout``, pictured by layout/render.py).
 
@@ -252,7 +377,7 @@ opatrak_core
    Four UP units (lvt PMOS 90/3) and four DN units (NMOS 20/5) of 25 uA, in two groups
    a side. Each group's joined drain is steered by a triode switch pair to a cascode on
    OUT or on IDLE (0.8 um long), and a MIM capacitor from each cascode's source to the
-   other path's switch gate (15 fF UP, 9 fF DN) returns the charge that the source gave
+   other path's switch gate (12 fF UP, 13 fF DN, at typical capacitance) returns the charge that the source gave
    up while off. The replica is one unit of each side with one switch, held on, and one
    cascode. Drawn in Magic from the kit's device generators.
 
@@ -274,9 +399,11 @@ opatrak_buffer
 
 opatrak_driver
    Two three-stage branches a side from each pin, one for the OUT-path gates and one for
-   the IDLE-path gates, with an output pair for each gate line of each group. Each
+   the IDLE-path gates: an always-on transmission gate and two inverters against three
+   inverters, the gate standing in for one inverter's delay so that the two phases'
+   mean delays match, with an output pair for each gate line of each group. Each
    group's new path closes before its old one opens, and UP and DN turn off together
-   within 20 ps at every corner.
+   within 20 ps at tt, ss_cold and ff_hot (19.4 ps at ss_cold, the narrowest margin).
 
 Not built yet
 -------------

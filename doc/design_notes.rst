@@ -6,9 +6,12 @@ gave them: a ``signoff sim`` of the named bench at the named corner (on the extr
 once it was drawn, on the schematic before and where that is said), a probe from
 benches/probes (``tclsh benches/probes/run.tcl PATCH BENCH CORNER`` applies a probe patch
 to a copy of the tree and runs one bench on the schematic, and signoff/probes/paths.toml
-splits group A's charge by path), or a commit named with the bench that was run on it.
-The entries of the quiet-steering core come first; those of the first circuit follow
-them as they were written then.
+splits group A's charge by path and its current after turn-on), or a commit named with
+the bench that was run on it. Where an entry of the quiet-steering core gives a probe's
+figure without naming a commit, the probe ran on the circuit of commit 95d5c54 with the
+benches at reltol 1e-6, and "the tree" is that circuit with no probe patch, on the same
+schematic core. The entries of the quiet-steering core come first; those of the first
+circuit follow them as they were written then.
 
 Function bench in trains
 ------------------------
@@ -68,10 +71,11 @@ The sag cannot be avoided by a current into the source, since any current there 
 through the cascode into OUT. Instead a capacitor from each path's cascode source to the
 other path's switch gate pushes the source below cut-off as its switch opens, and returns
 the same charge as it closes. The source node is isolated in between, so it comes back
-to the voltage it left, and the joined drain does not dip. On the core as committed
-(paths probe, tt, vpos 0.5, schematic core) the UP current reaches 45 uA 0.2 ns after
-turn-on and the joined drain stays within 10 mV, and group A delivers 50.0 uA of its
-units' 50.0 uA per extra nanosecond.
+to the voltage it left, and the joined drain does not dip. On the tree at tt, vpos 0.5,
+group A delivers 49.88 uA (UP) and 50.16 uA (DN) into OUT per extra nanosecond of pulse,
+of units that carry 50.4 uA (paths probe), and 0.4 ns after the pin's edge UP's OUT path carries
+within 0.1 uA of its units' current (settling probe). The sizes are given in drawn
+squares and in fF at typical capacitance (2 fF per um^2).
 
 - MOS capacitors were tried first. A channel moves only about a volt of the gate's swing,
   and its gate capacitance is paid on the driver's lines whether or not it reaches the
@@ -79,19 +83,18 @@ units' 50.0 uA per extra nanosecond.
   swing and cost a few microwatts.
 - A keep-alive current into each OUT-path source (probe keep_alive: 2 uA from ideal
   sources, with the capacitors removed) bounds the sag but leaves the recovery slow.
-  narrow_gain read 83.8 to 83.9 uA at tt and 80.9 to 81.6 uA at ff_hot, against 77.6 to
-  78.4 and 75.7 to 77.8 uA with neither (probe no_bootstrap) and 95.6 to 96.6 and 96.8 to
-  99.2 uA with the capacitors (the tree, schematic core).
-- With 30 fF (UP) and 20 fF (DN) the kick pushed the UP source below OUT at the top of
+  narrow_gain read 83.3 to 83.5 uA at tt and 78.3 to 78.6 uA at ff_hot, against 77.5 to
+  78.3 and 72.7 to 75.1 uA with neither (probe no_bootstrap) and 100.9 to 101.0 and
+  91.6 to 94.6 uA with the capacitors (the tree).
+- With 27 fF (UP) and 18 fF (DN) the kick pushed the UP source below OUT at the top of
   the range, where the cascode then conducted backwards from OUT while off. The function
-  bench read 93.7 uA at tt, vpos 1, against 98.7 uA for the committed 15 fF (probe
-  large_bootstrap, schematic core).
-- At the bottom of the range the DN kick does the same, upwards. With 13 fF, turnoff_skew
-  read 20.06 ps at ff_hot, vpos 0, narrow_net_charge 7.35 fC and narrow_gain 102.6 uA
-  (probe dn_bootstrap_13); with the committed 9 fF they read 16.59 ps, 4.20 fC and
-  98.3 uA (the tree, schematic core).
-- On the 1 ns function bench the capacitors are worth 0.5 to 1.4 uA (probe no_bootstrap:
-  94.9 / 97.3 / 94.5 uA at ff_hot against 96.4 / 98.4 / 94.9 uA).
+  bench read 93.67 uA at tt, vpos 1, against 99.00 uA for the tree (probe
+  large_bootstrap).
+- On the 1 ns function bench the capacitors are worth 0.7 to 1.5 uA at ff_hot (probe
+  no_bootstrap: 95.01 / 97.31 / 94.56 uA against 96.46 / 98.64 / 95.33 uA for the tree,
+  vpos 0 / 0.5 / 1).
+- Their size sets the narrow-pulse gain at the slow and the fast corner; the entry
+  "Narrow-pulse gain over the corners" gives the choice of 12 fF (UP) and 13 fF (DN).
 
 Cascode lines of the core's own
 -------------------------------
@@ -103,19 +106,22 @@ a diode of the cascodes' type and length at 20 uA: VCU (lvt PMOS 2.5/0.8) and VC
 about 0.22 V from its rail, which splits the stack between units and cascodes at the range
 ends. The cascodes are 0.8 um long, so that the joined drain follows OUT less when the
 cascode is near its knee: at 0.4 um (probe short_up_cascodes) the function bench read
-92.8 uA at ff_hot, vpos 1, against 94.9 uA (schematic core). The UP cascodes stay lvt,
+93.40 uA at ff_hot, vpos 1, against 95.33 uA (the tree). The UP cascodes stay lvt,
 since a standard PMOS cascode would need a gate line below 0.3 V at ss_cold. The DN line
-made as VCN is (probe dn_line_as_vcn) reads within 0.4 uA of VCD at tt and ff_hot on the
-function bench, and VCD was kept for its own filter and its tracking of the cascodes.
+made as VCN is, a 4/5 diode (probe dn_line_as_vcn), reads up to 1.3 uA higher on the
+function bench at ff_hot (96.38 / 99.93 / 96.50 uA against 96.46 / 98.64 / 95.33 uA) and
+within 0.2 uA at tt, but its turn-off skew reads 21.15 ps at ff_hot, vpos 0, over the
+20 ps row, against 12.28 ps for the tree (narrow bench). VCD stays.
 
 - With VCU's diode at 4/0.8 the UP units sat too close to their knee at ss_cold. The
   replica loop then needed more gate than the clamp allows: REP sat 17 mV to 27 mV below
   OUT and the crossover fell to 1.17 to 1.34 MHz, missing replica_crossover (probe
-  up_line_diode_4, loop at ss_cold). At 2.5/0.8 it reads 2.90 to 3.12 MHz there.
+  up_line_diode_4, loop at ss_cold). At 2.5/0.8 it reads 2.90 to 3.12 MHz there (the
+  tree).
 - Unfiltered, the lines raised the noise to 7.43 pA/rtHz at tt (probe
   unfiltered_cascode_lines). The units sit near their knee, so noise on a cascode gate
   reaches OUT through the units' low output resistance. Each line now has 100 kohm and
-  20 pF, like VBN, and the noise reads 6.93 pA/rtHz (schematic core, tt).
+  20 pF, like VBN, and the noise reads 6.93 pA/rtHz (the tree, tt).
 
 Switch driver for narrow pulses
 -------------------------------
@@ -128,51 +134,167 @@ UP's current never reached half its level in a 300 ps pulse (commit 3a5e5cf, nar
 narrow_function).
 
 The driver now has two branches a side from the pin, each three stages: an always-on
-transmission gate and two inverters for the IDLE-path gates, three inverters for the
-OUT-path gates, and one output pair for each gate line of each group. The sizes give each
-group's paths an overlap at both edges, the path that turns on closing before the other
-opens, and equal turn-off on the two sides at tt, ss_cold and ff_hot. They were set by
-simulating the charge and narrow benches over those corners, and their figures are in the
-results tables. The pin-to-current delays on the charge bench (1 ns pulses, vpos 0.5, on
-the extracted core) are:
+transmission gate and two inverters for one phase, three inverters for the other, and
+one output pair for each gate line of each group. The gate stands in for an inverter's
+delay, so that the two phases cross together. The output pairs are ratioed so that the
+edge that closes a switch is the fast one (about 46 ps against 82 ps at tt), and each
+group's new path closes 10 to 30 ps before its old one opens. The first sizes (commit
+5fd613c) were searched by simulation at ngspice's default tolerance, at which the
+narrow-pulse figures had not converged (entry "Bench tolerance"). The sizes were searched
+again at tt, ss_cold and ff_hot for the least skew and net charge, matching the two
+phases in mean delay (rise and fall) rather than edge by edge, since a pair whose mean
+delays part moves that side's charge per pulse by 0.35 to 0.45 fC a picosecond.
+The pin-to-current delays are tabled in the datasheet from the run that the results
+name; on commit 95d5c54 (make check, charge bench, 1 ns pulses, vpos 0.5, extracted core)
+they read, in ps:
 
 =======  =====  ======  =====  ======  ==============
 corner   UP on  UP off  DN on  DN off  turn-off skew
 =======  =====  ======  =====  ======  ==============
-tt       205    182     204    171     +4.5 ps
-ss_cold  274    235     256    243     -13.0 ps
-ff_hot   186    162     188    135     +19.2 ps
+tt       218    174     215    173     -5.4 ps
+ss_cold  289    230     277    243     -18.7 ps
+ff_hot   204    143     195    134     +1.2 ps
 =======  =====  ======  =====  ======  ==============
 
-The delays are in ps from each pin's 50 % crossing to its side's current at half its
-level; the skew is UP's turn-off less DN's, in time (signoff run of the commit that the
-results tables name).
+The delays run from each pin's 50 % crossing to its side's current at half its level;
+the skew is UP's current crossing less DN's, in time. With this driver the pump takes
+1.03 mW at tt (power row, limit 1.1 mW), against 0.94 mW with the first driver. The
+skew's spread over the corners is the driver's narrowest margin: on 300 ps pulses it
+reads 19.41 ps at ss_cold, vpos 0.5, against the 20 ps row. A DNP output NMOS of 2.4 um
+in place of 1.8 um opens the DN output path sooner and takes the skew at ss_cold from
+12.41 ps to 11.40 ps, but the net charge of 300 ps pulses at ff_hot, vpos 0, rises from
+6.55 fC to 8.69 fC (probe dn_turnoff_nmos, narrow bench); it was not adopted.
 
-With this driver the pump takes 1.02 mW at tt (power row, limit 1.1 mW), against 0.94 mW
-with the first driver; the skew's spread over the corners is the driver's narrowest
-margin, 19.4 ps against 20 ps at ff_hot with OUT at 0.5 V on 300 ps pulses.
+Bench tolerance
+---------------
+
+At ngspice's default reltol (1e-3) the narrow-pulse figures had not converged, and at
+1e-4 not yet either (table). The charge and function benches, from which the narrow
+benches are made, now run at reltol 1e-6. The probes
+default_tolerance, reltol_1e_4, reltol_1e_5 and reltol_1e_7 change only that option
+(ss_cold, schematic core, vpos 0 / 0.5 / 1):
+
+========  =========================  ======================
+reltol    narrow_gain, uA            turnoff_skew, ps
+========  =========================  ======================
+1e-3      99.14 / 98.83 / 97.47      7.50 / 10.42 / 8.03
+1e-4      104.76 / 105.34 / 104.12   6.79 / 12.63 / 10.29
+1e-5      107.23 / 107.67 / 106.44   6.84 / 12.67 / 10.60
+1e-6      107.69 / 108.17 / 106.95   6.62 / 12.41 / 10.38
+1e-7      107.78 / 108.28 / 107.06   6.57 / 12.37 / 10.32
+========  =========================  ======================
+
+At 1e-6 the gain lies within 0.11 uA and the skew within 0.05 ps of 1e-7. On the
+extracted core the step from 1e-4 to 1e-6 was larger: with commit 6d3d677's circuit
+narrow_gain read 109.22 uA at ss_cold, vpos 0.5, in that commit's make check (1e-4) and
+111.07 uA with the benches at 1e-6 (signoff sim narrow_function, the benches of commit
+95d5c54 on that circuit), over the 110 uA row, and turnoff_skew 19.68 ps against
+20.52 ps. Every figure in these notes for the quiet-steering core is at 1e-6 unless it
+names another commit. make check took 6 min 48 s of wall time at 1e-6 (commit 95d5c54),
+against 4 min 26 s at the default (commit fb0ccde).
+
+Narrow-pulse gain over the corners
+----------------------------------
+
+With the benches converged, narrow_gain spans 91.56 uA (ff_hot, vpos 0.5) to 108.17 uA
+(ss_cold, vpos 0.5) on the tree, and 90.58 uA to 109.72 uA extracted (make check of
+commit 95d5c54): it sits at both ends of its 90 uA to 110 uA row at once. The settling
+probe (charge bench, 1 ns pulses, vpos 0.5) shows why. After turn-on the OUT-path
+cascode's source lands off its final voltage and settles through the cascode, whose
+source capacitance is mostly its own gate capacitance, in a few hundred picoseconds; the
+difference between the path's current and its units' goes to OUT meanwhile. Group A's
+excess current and source offset, at 0.4 / 0.6 / 0.8 ns after the pin's edge:
+
+=======  ==========================  ============================
+corner   UP excess, uA (source, mV)  DN excess, uA (source, mV)
+=======  ==========================  ============================
+tt       -0.09 / -0.06 / -0.02       3.11 / 1.58 / 0.80
+         (-0.16 / -0.07 / -0.02)     (-1.93 / -0.77 / -0.18)
+ss_cold  9.28 / 3.27 / 1.49          9.79 / 4.47 / 2.16
+         (6.33 / 1.90 / 0.40)        (-5.07 / -1.90 / -0.43)
+ff_hot   -15.36 / -9.68 / -5.97      -7.88 / -4.56 / -2.61
+         (-15.60 / -7.00 / -1.77)    (5.43 / 2.31 / 0.56)
+=======  ==========================  ============================
+
+(The source offsets are taken from each source's value 0.9 ns into the pulse; an UP
+source above it, or a DN source below it, drives more current.) At ss_cold both sources
+land past their final value and give up charge; at ff_hot they land short of it and take
+charge. A 300 ps pulse ends inside that settling, so the 100 ps more of a 400 ps pulse
+carries more than the units' current at ss_cold and less at ff_hot. The tail is set by
+the landing. The bootstrap capacitors set it, together with, at ff_hot, whatever the off
+source drifts in the 9.7 ns between pulses (not probed), and the capacitors move the fast
+corner more than the slow one. Attempts (narrow_function, schematic, the least and the
+greatest over vpos 0, 0.5 and 1):
+
+==================================  =================  ===============
+circuit                             ss_cold, uA        ff_hot, uA
+==================================  =================  ===============
+the tree (UP 12 fF, DN 13 fF)       106.95 to 108.17   91.56 to 94.57
+DN 8 fF (probe dn_bootstrap_8)      103.04 to 104.18   87.61 to 90.02
+DN 15 fF (probe dn_bootstrap_15)    107.32 to 108.56   92.59 to 95.67
+DN 18 fF (probe dn_bootstrap_18)    107.72 to 108.97   94.23 to 97.16
+UP 13 fF (probe up_bootstrap_13)    107.11 to 108.44   92.46 to 95.47
+cascodes at L 0.5 (short_cascodes)  106.33 to 107.43   97.70 to 99.98
+DN line as VCN (dn_line_as_vcn)     106.16 to 107.34   93.77 to 97.58
+DNP NMOS 2.4 um (dn_turnoff_nmos)   106.59 to 107.84   not run
+==================================  =================  ===============
+
+- Extraction adds about 1.5 uA at ss_cold and takes about 1 uA at ff_hot. With DN at
+  15 fF and UP at 13 fF (commit 6d3d677's circuit, the benches at 1e-6) the extracted
+  core read 111.07 uA at ss_cold, and its turn-off skew 20.52 ps there.
+- UP at 12 fF, against 13 fF, took the skew at ss_cold from 13.85 ps to 12.41 ps on the
+  schematic; DN at 13 fF, against 15 fF, took 0.4 uA off the slow corner there and still
+  leaves the fast corner above 90 uA once extracted. That pair is the core's. Extracted
+  it reads 90.58 uA to 109.72 uA, turnoff_skew at most 19.41 ps and narrow_net_charge at
+  most 7.40 fC (make check of commit 95d5c54): met at tt, ss_cold and ff_hot, with
+  0.6 uA, 0.3 uA and 0.6 ps to spare.
+- Cascodes at L 0.5 with the same W/L and lines of the same density (probe
+  short_cascodes) settle faster and narrow the spread from 16.6 uA to 9.7 uA, but the
+  headroom row reads 0.891 % at ff_hot against 0.760 % for the tree (dc bench), and the
+  function row 94.81 uA against 95.33 uA at ff_hot, vpos 1. They need the cascode rows of
+  the layout redrawn and the capacitors sized again; they are the route for the next
+  revision, not taken in this one.
+- A DN line made the way VCN is centres the gain better, but misses turnoff_skew at ff_hot
+  (entry "Cascode lines of the core's own"), and the larger DNP NMOS raises the net
+  charge at ff_hot (entry "Switch driver for narrow pulses").
+
+Mismatch from 50 samples
+------------------------
+
+The mismatch row's sigma from CI's 50 fixed-seed samples read 0.507 % (commit fb0ccde),
+0.598 % (commit 6d3d677) and 0.764 % (commit 95d5c54), against the 0.73 % that the issue
+"Quiet steering nodes and every row at every corner" asks for and the limit of 1.5 %. Between those commits the dc path did
+not change; the driver and the bootstrap capacitors did, and with the capacitors the
+drawn core and its extracted netlist. A sigma from 50 samples has a standard error of
+about 10 %. The ratio bench on commit 95d5c54 at 300 samples (``signoff sim
+signoff/opatrak.toml ratio --corner tt --samples 300``) reads 0.661 %, with samples from
+-1.88 % to 1.67 %. CI's
+figure at 50 samples stays the row's figure, and its 0.764 % misses the issue's aim; how
+the kit's mismatch draws fall on the devices of the extracted netlist was not examined.
 
 Charge gain at the top of the range
 -----------------------------------
 
-The function row is met at every corner and position, but at ff_hot with OUT at
-VDD - 0.5 V it reads 94.01 uA on the extracted core, under the 95 uA that the plan aims for on the schematic so
-that extraction has room. There a +1 ns train takes OUT to about VDD - 0.37 V, the UP
+The function row is met at every corner and position. Its lowest point is ff_hot with OUT
+at VDD - 0.5 V: 95.33 uA on the schematic (the tree), just over the 95 uA that the plan
+aims for there so that extraction has room, and 94.44 uA on the extracted core (make
+check of commit 95d5c54). There a +1 ns train takes OUT to about VDD - 0.37 V, the UP
 cascodes sit near their knee and the joined drain follows OUT. The charge by path (paths
-probe, ff_hot, vpos 1, schematic core) gives UP's group A 45.5 uA per extra nanosecond of
-its units' 49.8 uA: 1.4 uA is the units' own current, which falls as the joined drain
-rises, and 2.9 uA is charge that the joined drain and the cascode's source take from OUT
-and give to IDLE at turn-off. DN's group A gives 49.3 uA there. The mirror case, DN at
-ff_hot with OUT at 0.5 V, gives DN's group A 47.1 uA and the row 96.4 uA (vpos 0). Three
-attempts on this point, none adopted:
+probe, ff_hot, vpos 1) gives UP's group A 45.70 uA per extra nanosecond, of units that
+carry 49.85 uA: 1.33 uA is the units' own current, which falls as the joined drain
+rises, and 2.8 uA is charge that the joined drain and the cascode's source take from OUT
+and give to IDLE at turn-off. DN's group A gives 49.52 uA there. The mirror case, DN at
+ff_hot with OUT at 0.5 V, gives DN's group A 47.25 uA, UP's 49.09 uA and the row
+96.46 uA (vpos 0). Three attempts on this point, none adopted:
 
-- UP cascodes a third wider, for less V_SD at 50 uA (probe wide_up_cascodes): 94.88 uA,
+- UP cascodes a third wider, for less V_SD at 50 uA (probe wide_up_cascodes): 95.24 uA,
   no change.
 - VCU's diode at 4/0.8, which gives the cascodes more of the stack (probe
   up_line_diode_4): the replica loop fails replica_crossover at ss_cold, as above.
-- Larger bootstrap capacitors (probe large_bootstrap): 94.93 uA at ff_hot, and tt drops.
+- Larger bootstrap capacitors (probe large_bootstrap): the cascode conducts backwards
+  while off, and tt at vpos 1 drops to 93.67 uA, as above.
 
-The row's limit of 90 uA is met with about 4 uA to spare on the extracted core.
+The row's limit of 90 uA is met with 4.4 uA to spare on the extracted core.
 
 Core layout
 -----------

@@ -78,6 +78,78 @@ foreach name $configurations {
     }
 }
 
+# Each configuration's figures by row and corner, from spec/values.csv: the least and the
+# greatest value at each corner, over its output positions (or the one figure there)
+set corners {tt ss_cold ff_hot}
+foreach name $configurations {
+    set lines [split [string trim [read_file $root/build/signoff/$name/spec/values.csv]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "build/signoff/$name/spec/values.csv has no header" }
+    set order($name) {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^([^,]+),("[^"]*"|[^,]*),([^,]*),([^,]*),([^,]*)$} $line -> key where value unit netlist]} {
+            fail "$name: cannot read the figure '$line'"
+        }
+        set corner [lindex [split [string trim $where {"}] { ,}] 0]
+        if {$corner ni $corners} { fail "$name: the figure '$line' is at no corner of $corners" }
+        if {![string is double -strict $value]} { fail "$name: the figure '$line' has no number" }
+        if {$key ni $order($name)} { lappend order($name) $key }
+        set units($name,$key) $unit
+        lappend figures($name,$key,$corner) $value
+    }
+}
+
+# The charge bench's pin-to-current delays at each corner, OUT at VDD/2, from its log
+foreach corner $corners {
+    set log $root/build/signoff/opatrak/spec/charge/${corner}_vpos_0.5/post.log
+    foreach line [split [read_file $log] \n] {
+        if {[regexp {^(delay_(up|dn)_(on|off)_ps|skew_signed_ps) = (\S+)} $line -> key - - value]} {
+            set delay($corner,$key) $value
+        }
+    }
+    foreach key {delay_up_on_ps delay_up_off_ps delay_dn_on_ps delay_dn_off_ps skew_signed_ps} {
+        if {![info exists delay($corner,$key)]} { fail "$log has no $key" }
+    }
+}
+
+proc delay_table {} {
+    upvar corners corners delay delay
+    set rule "=======  =====  ======  =====  ======  =============="
+    set text "$rule\ncorner   UP on  UP off  DN on  DN off  turn-off skew\n$rule\n"
+    foreach corner $corners {
+        set cells [list [format %-7s $corner]]
+        foreach key {delay_up_on_ps delay_up_off_ps delay_dn_on_ps delay_dn_off_ps} width {5 6 5 6} {
+            lappend cells [format %-${width}s [format %.0f $delay($corner,$key)]]
+        }
+        lappend cells [format {%+.1f ps} $delay($corner,skew_signed_ps)]
+        append text "[join $cells {  }]\n"
+    }
+    return "$text$rule\n"
+}
+
+proc figure_text {value} { return [format %.4g $value] }
+
+proc corner_table {} {
+    upvar configurations configurations order order units units figures figures corners corners
+    set text ".. list-table::\n   :header-rows: 1\n   :widths: 28 18 18 18 8\n\n   * - row\n"
+    foreach corner $corners { append text "     - $corner\n" }
+    append text "     - unit\n"
+    foreach name $configurations {
+        foreach key $order($name) {
+            set label [expr {$name eq "opatrak" ? $key : "$name: $key"}]
+            append text "   * - $label\n"
+            foreach corner $corners {
+                if {![info exists figures($name,$key,$corner)]} { append text "     - not run\n"; continue }
+                set values [lsort -real $figures($name,$key,$corner)]
+                set low [figure_text [lindex $values 0]]
+                set high [figure_text [lindex $values end]]
+                append text "     - [expr {$low eq $high ? $low : "$low to $high"}]\n"
+            }
+            append text "     - $units($name,$key)\n"
+        }
+    }
+    return $text
+}
+
 # TEXT
 set intro "From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF $verdict(opatrak)) and\
 signoff/opatrak_core.toml (verdict SIGNOFF $verdict(opatrak_core)), $run, at the corners tt\
@@ -127,11 +199,22 @@ proc replace_section {path begin end body} {
 }
 
 set intro [join [split $intro \n] { }]
-set tables [concat $rows(opatrak) $rows(opatrak_core)]
+# The core configuration's rows are named as such, since one reads like a row of the whole
+set core_rows {}
+foreach cells $rows(opatrak_core) { lappend core_rows [lreplace $cells 0 0 "opatrak_core alone: [lindex $cells 0]"] }
+set tables [concat $rows(opatrak) $core_rows]
 replace_section $root/README.md "<!-- status: begin -->" "<!-- status: end -->" "$status\n"
 replace_section $root/README.md "<!-- results: written by doc/results.tcl -->" "<!-- results end -->" \
     "\n$intro\n\n[markdown_table $tables]\n"
 replace_section $root/doc/datasheet.rst ".. results: written by doc/results.tcl" ".. results end" \
     "\n$intro\n\n[rst_table $tables]\n"
+replace_section $root/doc/datasheet.rst ".. corners: written by doc/results.tcl" ".. corners end" \
+    "\nThe same run, each row's figures at each corner: the least and the greatest over the\
+output positions that the row runs, or its one figure there (mismatch: the sigma of the\
+samples at tt).\n\n[corner_table]\n"
+replace_section $root/doc/datasheet.rst ".. delays: written by doc/results.tcl" ".. delays end" \
+    "\nPin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing\
+to its side's current at half its level, and the turn-off skew, UP's current crossing less\
+DN's in time (charge bench of the same run):\n\n[delay_table]\n"
 
 puts "results: README.md and doc/datasheet.rst written from the runs of [join $configurations { and }]"

@@ -1,7 +1,7 @@
 # Opatrak
 
 <!-- status: begin -->
-Verdict: SIGNOFF OPEN on signoff/opatrak.toml and SIGNOFF PASS on signoff/opatrak_core.toml (commit fb0ccde, make check); only SIGNOFF PASS is signed off.  
+Verdict: SIGNOFF OPEN on signoff/opatrak.toml and SIGNOFF PASS on signoff/opatrak_core.toml (commit 95d5c54, make check); only SIGNOFF PASS is signed off.  
 Extracted: the core (opatrak_core, Magic, capacitance only), in every row; the other blocks run as schematics.  
 Pending (signoff/pending): opatrak:spec:model_agreement, model, fault-model, second-current.
 <!-- status: end -->
@@ -61,32 +61,32 @@ simulates its extraction.
 
 <!-- results: written by doc/results.tcl -->
 
-From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit fb0ccde, make check, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
+From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit 95d5c54, make check, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V | at most 2 | 0.016475 | % | ff_hot | 0.00014737 | 0.016475 | met on the schematic |
+| largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V | at most 2 | 0.016538 | % | ff_hot | 0.00014737 | 0.016538 | met on the schematic |
 | smallest of I_UP and I_DN over 0.5 V to VDD - 0.5 V | at least 90 | 99.39 | uA | ff_hot | 99.39 | 100.66 | met on the schematic |
 | largest of I_UP and I_DN over 0.5 V to VDD - 0.5 V | at most 110 | 100.75 | uA | ss_cold | 99.688 | 100.75 | met on the schematic |
-| (I_UP - I_DN) over their mean at VDD/2, fixed-seed mismatch | at most 1.5 | 0.50673 | % | tt, sigma of 50 samples | 0.50673 | 0.50673 | met on the schematic |
-| stretch: largest \|I_UP - I_DN\| over their mean over 0.5 V to VDD - 0.5 V, typical corner | at most 0.5 | 0.0014436 | % | tt | 0.0014436 | 0.0014436 | met on the schematic (stretch) |
-| \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF | at most 10 | 5.4339 | fC | ff_hot vpos=0 | 0.42987 | 5.4339 | met on the schematic |
-| mean supply power with the 20 uA reference, pulsing as for net_charge | at most 1.1 | 1.0176 | mW | tt vpos=0.5 | 1.0176 | 1.0176 | met on the schematic |
+| (I_UP - I_DN) over their mean at VDD/2, fixed-seed mismatch | at most 1.5 | 0.76364 | % | tt, sigma of 50 samples | 0.76364 | 0.76364 | met on the schematic |
+| stretch: largest \|I_UP - I_DN\| over their mean over 0.5 V to VDD - 0.5 V, typical corner | at most 0.5 | 0.0014437 | % | tt | 0.0014437 | 0.0014437 | met on the schematic (stretch) |
+| \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF | at most 10 | 4.2843 | fC | ff_hot vpos=0 | 0.10261 | 4.2843 | met on the schematic |
+| mean supply power with the 20 uA reference, pulsing as for net_charge | at most 1.1 | 1.0275 | mW | tt vpos=0.5 | 1.0275 | 1.0275 | met on the schematic |
 | output noise current at 1 MHz, both sources on, output at VDD/2, estimated from .noise | at most 10 | 6.913 | pA/rtHz | tt | 6.913 | 6.913 | met on the schematic |
 | phase margin of the replica loop | at least 55 | 63.353 | deg | ff_hot vpos=0 | 63.353 | 71.418 | met on the schematic |
-| phase margin of the idle-drain buffer in unity gain | at least 55 | 71.664 | deg | ff_hot vpos=1 | 71.664 | 81.304 | met on the schematic |
+| phase margin of the idle-drain buffer in unity gain | at least 55 | 71.666 | deg | ff_hot vpos=1 | 71.666 | 81.304 | met on the schematic |
 | supply at 90% to the pump current within 1% of its final value | at most 50 | 25.32 | us | tt vpos=1 | 23.62 | 25.32 | met on the schematic |
 | supply at 90% to the replica drain within 5 mV of the output for good | at most 50 | 12.88 | us | ff_hot vpos=1 | 10.62 | 12.88 | met on the schematic |
-| supply at 90% to the idle drain within 5 mV of the output for good | at most 50 | 2.98 | us | ss_cold vpos=1 | 0 | 2.98 | met on the schematic |
-| charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, typical corner, output at VDD/2 | at least 90, at most 110 | 99.513 | uA | tt | 99.513 | 99.513 | met on the schematic |
-| charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position | at least 90, at most 110 | 94.011 | uA | ff_hot vpos=1 | 94.011 | 100.13 | met on the schematic |
+| supply at 90% to the idle drain within 5 mV of the output for good | at most 50 | 2.96 | us | ss_cold vpos=1 | 0 | 2.96 | met on the schematic |
+| charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, typical corner, output at VDD/2 | at least 90, at most 110 | 99.696 | uA | tt | 99.696 | 99.696 | met on the schematic |
+| charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position | at least 90, at most 110 | 94.436 | uA | ff_hot vpos=1 | 94.436 | 100.31 | met on the schematic |
 | largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns | at most 5 |  | fC |  |  |  | not measured |
 | unity-gain frequency of the replica loop, probed at the amplifier's sense gate alone | at least 2, at most 5 | 2.7242 | MHz | ff_hot vpos=1 | 2.7242 | 3.2448 | met on the schematic |
 | largest change of I_UP or I_DN from its own value at VDD/2, over OUT from 0.4 V to VDD - 0.4 V | at most 1 | 0.76011 | % | ff_hot | 0.10105 | 0.76011 | met on the schematic |
-| \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF | at most 10 | 4.663 | fC | ff_hot vpos=0 | 0.1374 | 4.663 | met on the schematic |
-| charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter | at least 90, at most 110 | 91.31 | uA | ss_cold vpos=1 | 91.31 | 98.597 | met on the schematic |
-| \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses | at most 20 | 19.413 | ps | ff_hot vpos=0 | 4.3739 | 19.413 | met on the schematic |
-| largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V | at most 2 | 0.016475 | % | ff_hot | 0.00014737 | 0.016475 | met |
+| \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF | at most 10 | 7.3984 | fC | ff_hot vpos=0 | 0.055014 | 7.3984 | met on the schematic |
+| charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter | at least 90, at most 110 | 109.72 | uA | ss_cold vpos=0.5 | 90.576 | 109.72 | met on the schematic |
+| \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses | at most 20 | 19.408 | ps | ss_cold vpos=0.5 | 0.2066 | 19.408 | met on the schematic |
+| opatrak_core alone: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V | at most 2 | 0.016538 | % | ff_hot | 0.00014737 | 0.016538 | met |
 
 <!-- results end -->
 
