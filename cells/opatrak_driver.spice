@@ -2,7 +2,8 @@
 
 * UP SIDE
 * The idle phase passes an always-on gate and one inverter, the output phase two inverters.
-* Their mean delays (rise and fall) stay within 5 ps of each other from ss_cold to ff_hot.
+* Their mean delays (rise and fall) were matched within 5 ps of each other from ss_cold to
+* ff_hot when the sizes were searched (design notes, switch driver).
 * A pair whose mean delays part moves that side's charge per pulse by 0.35 to 0.45 fC for
 * every picosecond, so the two phases are matched in mean delay, not edge by edge.
 
@@ -19,8 +20,8 @@ XUC1 up_out_in up_split VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as
 XUC2 up_out_in up_split VDD VDD sky130_fd_pr__pfet_01v8 w=5.05 l=0.15 ad=1.4645 as=1.4645 pd=10.68 ps=10.68
 
 * Output stage, group A
-* Each UP line falls in about 46 ps and rises in about 82 ps (tt). A falling line closes
-* its switch, so the closing path leads the opening one by 10 to 26 ps at mid-supply.
+* Each UP line fell in about 46 ps and rose in about 82 ps (tt) when sized. A falling line
+* closes its switch, so the closing path leads the opening one by 10 to 26 ps at mid-supply.
 XUN1A UPN_A up_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.15 ad=1.8705 as=1.8705 pd=13.48 ps=13.48 $ 2.4 times the PMOS's current, for the fast fall
 XUN2A UPN_A up_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XUI1A UPI_A up_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.15 ad=1.8705 as=1.8705 pd=13.48 ps=13.48
