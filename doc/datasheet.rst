@@ -403,7 +403,8 @@ opatrak_driver
    inverters, the gate standing in for one inverter's delay so that the two phases'
    mean delays match, with an output pair for each gate line of each group. Each
    group's new path closes before its old one opens, and UP and DN turn off together
-   within 20 ps at tt, ss_cold and ff_hot (19.4 ps at ss_cold, the narrowest margin).
+   within 20 ps at tt, ss_cold and ff_hot (19.4 ps at ss_cold, the narrowest margin),
+   though not at two crossings of the ranges with OUT at 0.5 V (design notes).
 
 Not built yet
 -------------

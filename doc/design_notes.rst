@@ -296,6 +296,39 @@ ff_hot with OUT at 0.5 V, gives DN's group A 47.25 uA, UP's 49.09 uA and the row
 
 The row's limit of 90 uA is met with 4.4 uA to spare on the extracted core.
 
+Crossings of the ranges, quiet-steering core
+--------------------------------------------
+
+``make corners`` on the circuit of commit 95d5c54 (extracted core, benches at reltol
+1e-6; 22 min of wall time) ran the dc, charge, loop, buffer, startup, function, narrow and
+narrow_function benches at the five crossings that CI does not run. Every row of the dc,
+loop, buffer, startup and function benches was met at every crossing. The figures of the
+rows that the driver and the narrow pulses set, and the misses:
+
+==============  ========  =================  =========  ========  =========
+crossing        function  narrow_gain        narrow     turnoff   power
+                least uA  uA                 charge fC  skew ps   mW
+==============  ========  =================  =========  ========  =========
+ff_hot_1v62     94.14     89.62 to 92.06     5.10       14.29     0.912
+ss_hot          94.98     98.50 to 102.08    5.88       44.08     0.906
+ss_cold_1v98    98.48     105.54 to 106.74   0.86       19.33     1.162
+ss_cold_rc_low  99.62     102.86 to 103.18   0.84       11.37     0.894
+ff_hot_rc_high  94.71     97.60 to 100.05    8.25       21.09     1.202
+==============  ========  =================  =========  ========  =========
+
+- narrow_gain misses at ff_hot_1v62 (89.62 uA at vpos 0.5), 0.96 uA under ff_hot at
+  1.98 V: the fast corner's low end (entry "Narrow-pulse gain over the corners"), with a
+  gate swing, and so a bootstrap kick, 18 % smaller; that cause was not probed further.
+- turnoff_skew misses at ss_hot, vpos 0 (44.08 ps; 5.84 ps at vpos 0.5 and below at
+  vpos 1) and at ff_hot_rc_high, vpos 0 (21.09 ps). Both are at OUT = 0.5 V; which
+  side's turn-off moves there was not probed.
+- power reads over 1.1 mW at ss_cold_1v98 and ff_hot_rc_high, both at 1.98 V. The
+  specification sets the power row at the typical corner only, where it reads 1.03 mW.
+- The narrowest of the other margins: headroom 0.965 % at ss_hot (at most 1),
+  replica_crossover 2.16 MHz at ss_hot, vpos 1 (at least 2), pm_replica 63.96 deg at
+  ff_hot_1v62, startup_bias 33.0 us at ff_hot_rc_high, net_charge 4.98 fC at
+  ff_hot_rc_high.
+
 Core layout
 -----------
 
