@@ -194,7 +194,7 @@ model, which is not built yet.
 
 .. corners: written by doc/results.tcl
 
-The same run, each row's figures at each corner: the least and the greatest over the output positions that the row runs, or its one figure there (mismatch: the sigma of the samples at tt).
+The same run, each row's figures at each corner: the least and the greatest over the output positions that the row runs, or its one figure there (mismatch: the sigma of the samples at tt); "not set here" where the specification sets the row at other corners only.
 
 .. list-table::
    :header-rows: 1
@@ -222,13 +222,13 @@ The same run, each row's figures at each corner: the least and the greatest over
      - uA
    * - mismatch_sigma
      - 0.7636
-     - not run
-     - not run
+     - not set here
+     - not set here
      - %
    * - updn_mismatch_stretch
      - 0.001444
-     - not run
-     - not run
+     - not set here
+     - not set here
      - %
    * - net_charge
      - 0.5043 to 0.6634
@@ -237,13 +237,13 @@ The same run, each row's figures at each corner: the least and the greatest over
      - fC
    * - power
      - 1.027
-     - not run
-     - not run
+     - not set here
+     - not set here
      - mW
    * - noise
      - 6.913
-     - not run
-     - not run
+     - not set here
+     - not set here
      - pA/rtHz
    * - pm_replica
      - 65.83 to 67.1
@@ -272,8 +272,8 @@ The same run, each row's figures at each corner: the least and the greatest over
      - us
    * - function_typical
      - 99.7
-     - not run
-     - not run
+     - not set here
+     - not set here
      - uA
    * - function
      - 98.29 to 99.7

@@ -138,7 +138,7 @@ proc corner_table {} {
             set label [expr {$name eq "opatrak" ? $key : "$name: $key"}]
             append text "   * - $label\n"
             foreach corner $corners {
-                if {![info exists figures($name,$key,$corner)]} { append text "     - not run\n"; continue }
+                if {![info exists figures($name,$key,$corner)]} { append text "     - not set here\n"; continue }
                 set values [lsort -real $figures($name,$key,$corner)]
                 set low [figure_text [lindex $values 0]]
                 set high [figure_text [lindex $values end]]
@@ -211,7 +211,8 @@ replace_section $root/doc/datasheet.rst ".. results: written by doc/results.tcl"
 replace_section $root/doc/datasheet.rst ".. corners: written by doc/results.tcl" ".. corners end" \
     "\nThe same run, each row's figures at each corner: the least and the greatest over the\
 output positions that the row runs, or its one figure there (mismatch: the sigma of the\
-samples at tt).\n\n[corner_table]\n"
+samples at tt); \"not set here\" where the specification sets the row at other corners\
+only.\n\n[corner_table]\n"
 replace_section $root/doc/datasheet.rst ".. delays: written by doc/results.tcl" ".. delays end" \
     "\nPin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing\
 to its side's current at half its level, and the turn-off skew, UP's current crossing less\
