@@ -268,9 +268,11 @@ not change; the driver and the bootstrap capacitors did, and with the capacitors
 drawn core and its extracted netlist. A sigma from 50 samples has a standard error of
 about 10 %. The ratio bench on commit 95d5c54 at 300 samples (``signoff sim
 signoff/opatrak.toml ratio --corner tt --samples 300``) reads 0.661 %, with samples from
--1.88 % to 1.67 %. CI's
-figure at 50 samples stays the row's figure, and its 0.764 % misses the issue's aim; how
-the kit's mismatch draws fall on the devices of the extracted netlist was not examined.
+-1.88 % to 1.67 %. On the schematic core the same 50 samples read 0.727 % on both
+commit 6d3d677 and commit 95d5c54 (``signoff sim signoff/opatrak.toml ratio --corner tt
+--schematic``), so the change follows the extracted netlist, on whose devices the fixed
+seed's draws fall differently once the layout changes; how they fall was not examined.
+CI's figure at 50 samples stays the row's figure, and its 0.764 % misses the issue's aim.
 
 Charge gain at the top of the range
 -----------------------------------
