@@ -38,7 +38,7 @@ shell rm -f charge.dat charge.par
 * Gear integration, since the trapezoidal rule rings from point to point on the filter
 * nodes and on OUT's current, by up to 1 % of the sensed current. Steps of 10 ps at most
 * put the edge times within 0.5 ps of a run with 5 ps steps. reltol 1e-6, since at 1e-4
-* the narrow-pulse gain and the skew still read about 2 uA and 1 ps off a converged run
+* the narrow-pulse gain still read 2 to 3 uA and the skew up to 1 ps off a converged run
 * (design notes, bench tolerance).
 option method=gear reltol=1e-6
 tran 10p 201n 0 10p

@@ -44,7 +44,7 @@ shell rm -f function.dat function.par
 
 * Gear integration, since the trapezoidal rule rings from point to point on the filter
 * nodes and on OUT's current, by up to 1 % of the sensed current. reltol 1e-6, since at
-* 1e-4 the narrow-pulse gain still read about 2 uA off a converged run (design notes,
+* 1e-4 the narrow-pulse gain still read 2 to 3 uA off a converged run (design notes,
 * bench tolerance).
 option method=gear reltol=1e-6
 * The first pair of trains is not measured. Taken from the operating point, it read up

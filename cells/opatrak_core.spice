@@ -43,7 +43,7 @@ XMDCOA1 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=
 XMDCOA2 OUTD VCD sdoa VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIA1 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
 XMDCIA2 IDLE VCD sdia VSS sky130_fd_pr__nfet_01v8 w=16 l=0.8 ad=2.32 as=3.48 pd=16.58 ps=24.87
-XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 13 fF at typical capacitance: larger lifts the narrow-pulse gain at ss_cold past 110 uA, smaller drops it at ff_hot below 90 uA
+XCBDOA sdoa DNI_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 13 fF at typical capacitance: at 15 fF (UP at 13 fF) the extracted narrow-pulse gain read 111 uA at ss_cold, at 8 fF the schematic reads 88 uA at ff_hot
 XCBDIA sdia DNP_A sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * DN GROUP B

@@ -35,8 +35,8 @@ XUI2B UPI_B up_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.0
 
 * DN SIDE
 * The same two phases, with the roles swapped: the gate and one inverter make DNP, the two
-* inverters DNI. The DN current falls 9 to 30 ps later after its idle line than the UP
-* current does after its own, so DNI rises 11 to 22 ps ahead of UPI's fall.
+* inverters DNI. When sized, the DN current fell 9 to 30 ps later after its idle line than
+* the UP current did after its own, so DNI rises 11 to 22 ps ahead of UPI's fall.
 
 * Output phase
 XDG1 DN VDD dn_pass VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ the gate's delay stands in for XDB
@@ -52,7 +52,9 @@ XDC2 dn_idle_in dn_split VDD VDD sky130_fd_pr__pfet_01v8 w=7.99 l=0.15 ad=2.3171
 
 * Output stage, group A
 * Mirror of the UP stage: a rising DN line closes its switch, so the rise is the fast edge
-* (46 to 52 ps against about 81 ps at tt), and the closing path leads by 10 to 30 ps.
+* (46 to 52 ps against about 81 ps at tt when sized), and the closing path leads by 10 to
+* 30 ps. The NMOS stays small, since its fall opens the DN OUT path: at 2.4 um the net
+* charge of 300 ps pulses at ff_hot, vpos 0, rose from 6.55 fC to 8.69 fC (design notes).
 XDP1A DNP_A dn_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XDP2A DNP_A dn_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 3 times the NMOS's current, for the fast rise
 XDI1A DNI_A dn_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
