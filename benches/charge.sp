@@ -1,5 +1,6 @@
 * Opatrak charge: equal UP and DN pulses at 100 MHz on the loop filter
 .param vpos=0.5
+.param sel=0
 .param width=1n
 .include ../cells/opatrak.spice
 .include load.inc
@@ -8,6 +9,10 @@
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
 RREF vdd iref 10meg
+
+* CURRENT SELECT
+VSEL selsource 0 {sel * vdd}
+RSEL selsource sel 1k
 
 * PULSES
 * width wide at 50 %, 100 ps edges, both from 2 ns into each 10 ns cycle. Both inputs are
@@ -22,7 +27,7 @@ RDN dnsource dn 1k
 
 * SIDE CURRENT SENSES
 * i(vsenseup) is UP's current into OUT, i(vsensedn) DN's current out of OUT.
-XDUT vdd 0 iref up dn out outu outd rep rep idle idle opatrak_open
+XDUT vdd 0 iref up dn sel out outu outd rep rep idle idle opatrak_open
 VSENSEUP outu out 0
 VSENSEDN out outd 0
 VSENSE out load 0

@@ -1,5 +1,6 @@
 * Opatrak dc: UP alone, then DN alone, output forced through 1 kohm
 .param vpos=0.5
+.param sel=0
 .param upon=1 dnon=0
 .param lo=0.3 hi={vdd - 0.3} step=0.025
 .include ../cells/opatrak.spice
@@ -10,13 +11,17 @@ VDD vdd 0 {vdd}
 IREF vdd iref 20u
 RREF vdd iref 10meg
 
+* CURRENT SELECT
+VSEL selsource 0 {sel * vdd}
+RSEL selsource sel 1k
+
 * STEERING INPUTS
 VUP upsource 0 {upon * vdd}
 RUP upsource up 1k
 VDN dnsource 0 {dnon * vdd}
 RDN dnsource dn 1k
 
-XDUT vdd 0 iref up dn out opatrak
+XDUT vdd 0 iref up dn sel out opatrak
 VSENSE out load 0
 
 * The forcing voltage leads OUT by the 100 uA drop across its 1 kohm, so that OUT

@@ -1,5 +1,6 @@
 * Opatrak function: a train of leading and a train of lagging phase error on the loop filter
 .param vpos=0.5
+.param sel=0
 .param phase=1n width=1n
 .csparam phase={phase}
 .include ../cells/opatrak.spice
@@ -9,6 +10,10 @@
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
 RREF vdd iref 10meg
+
+* CURRENT SELECT
+VSEL selsource 0 {sel * vdd}
+RSEL selsource sel 1k
 
 * PHASE DETECTOR PULSES
 * Every 160 ns, four 100 MHz cycles leading by phase and, from 80 ns, four lagging, each
@@ -23,7 +28,7 @@ BDN dnsource 0 V = {vdd} * (v(lead) * v(short) + v(lag) * v(long))
 RUP upsource up 1k
 RDN dnsource dn 1k
 
-XDUT vdd 0 iref up dn out opatrak
+XDUT vdd 0 iref up dn sel out opatrak
 VSENSE out load 0
 .ic v(out)={0.5+vpos*(vdd-1)} v(filter)={0.5+vpos*(vdd-1)}
 

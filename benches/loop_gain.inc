@@ -1,4 +1,5 @@
 .param vpos=0.5
+.param sel=0
 .param state=0
 .param upon={state == 1 ? 1 : 0} dnon={state == 2 ? 1 : 0}
 .param injection=0
@@ -8,6 +9,10 @@
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
 RREF vdd iref 10meg
+
+* CURRENT SELECT
+VSEL selsource 0 {sel * vdd}
+RSEL selsource sel 1k
 
 * STEERING STATE
 VUP upsource 0 {upon * vdd}

@@ -1,5 +1,6 @@
 * Opatrak noise: both sources on, OUT held at VDD/2, noise of the holding current
 .param vpos=0.5
+.param sel=0
 .include ../cells/opatrak.spice
 
 * SUPPLY AND REFERENCE
@@ -7,13 +8,17 @@ VDD vdd 0 {vdd}
 IREF vdd iref 20u
 RREF vdd iref 10meg
 
+* CURRENT SELECT
+VSEL selsource 0 {sel * vdd}
+RSEL selsource sel 1k
+
 * BOTH SOURCES STEERED TO OUT
 VUP upsource 0 {vdd}
 RUP upsource up 1k
 VDN dnsource 0 {vdd}
 RDN dnsource dn 1k
 
-XDUT vdd 0 iref up dn out opatrak
+XDUT vdd 0 iref up dn sel out opatrak
 
 * ngspice's .noise gives voltages only, so the holding source's current is read as a
 * voltage, at 1 V per A.

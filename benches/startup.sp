@@ -1,5 +1,6 @@
 * Opatrak startup: supply ramp from 0 V with the loop filter discharged
 .param vpos=0.5
+.param sel=0
 .include ../cells/opatrak.spice
 .include load.inc
 
@@ -8,6 +9,11 @@
 VDD vdd 0 pwl(0 0 10u {vdd})
 IREF vdd iref pwl(0 0 10u 20u)
 RREF vdd iref 10meg
+
+* CURRENT SELECT
+* SEL rises with the supply, as a static pin tied to a rail would.
+BSEL selsource 0 V = {sel} * v(vdd)
+RSEL selsource sel 1k
 
 * UP HELD UNTIL OUT REACHES ITS SET POINT
 * The switch watches the loop filter's capacitor, where OUT settles once UP is released.
@@ -24,7 +30,7 @@ BUP upsource 0 V = v(vdd) * (1 - v(latched))
 RUP upsource up 1k
 RDN 0 dn 1k
 
-XDUT vdd 0 iref up dn out opatrak
+XDUT vdd 0 iref up dn sel out opatrak
 VSENSE out load 0
 
 * PUMP CURRENT SENSE

@@ -1,5 +1,5 @@
-.subckt opatrak VDD VSS IREF UP DN OUT
-XPUMP VDD VSS IREF UP DN OUT OUT OUT REP REP IDLE IDLE opatrak_open
+.subckt opatrak VDD VSS IREF UP DN SEL OUT
+XPUMP VDD VSS IREF UP DN SEL OUT OUT OUT REP REP IDLE IDLE opatrak_open
 .ends opatrak
 
 * The pump with its probe points brought out as pins: OUTU and OUTD (the UP and DN output
@@ -7,7 +7,7 @@ XPUMP VDD VSS IREF UP DN OUT OUT OUT REP REP IDLE IDLE opatrak_open
 * drain, with C_C) against REPS (the amplifier's sense gate), and IDLE (the idle net and
 * its load) against DRIVE (the buffer's output), for the loop-gain probes. opatrak ties
 * each group.
-.subckt opatrak_open VDD VSS IREF UP DN OUT OUTU OUTD REP REPS IDLE DRIVE
+.subckt opatrak_open VDD VSS IREF UP DN SEL OUT OUTU OUTD REP REPS IDLE DRIVE
 
 * BLOCKS
 XBIAS VDD VSS IREF VBN VCN VCP VBPA VDIO VCU VCD opatrak_bias
@@ -15,7 +15,7 @@ XCORE VDD VSS VBN VCD VCU UPR UPG UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_
 XFILTER VDD VSS UPR UPG IDLE opatrak_filter
 XAMP VDD VSS IREF VBPA VCN VCP VDIO REPS OUT REP UPR opatrak_replica_amp
 XBUF VDD VSS IREF VBPA VCN VCP OUT IDLE DRIVE opatrak_buffer
-XDRV VDD VSS UP DN UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B opatrak_driver
+XDRV VDD VSS UP DN SEL UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B opatrak_driver
 
 * WIRE LOADS
 Cw_OUT OUT VSS 50f
@@ -31,6 +31,7 @@ Cw_VCU VCU VSS 20f
 Cw_VCD VCD VSS 20f
 Cw_VBPA VBPA VSS 20f
 Cw_VDIO VDIO VSS 20f
+Cw_SEL SEL VSS 10f
 Cw_UPN_A UPN_A VSS 10f
 Cw_UPI_A UPI_A VSS 10f
 Cw_UPN_B UPN_B VSS 10f

@@ -1,4 +1,4 @@
-.subckt opatrak_driver VDD VSS UP DN UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B
+.subckt opatrak_driver VDD VSS UP DN SEL UPN_A UPI_A UPN_B UPI_B DNP_A DNI_A DNP_B DNI_B
 
 * UP SIDE
 * The idle phase passes an always-on gate and one inverter, the output phase two inverters.
