@@ -384,6 +384,186 @@ proc bench_function {folder} {
     figure gain_ua [expr {1e6 * ($leading - $lagging) / $count / (2.0 * $phase)}]
 }
 
+# model_blocks: the model's parameters from the block runs. The fixed-gate sweeps give
+# each side's current against OUT in both modes; the pulses of one side at a time, OUT
+# held at the set point, give the delays from the pin's 50 % point to the current's and
+# each width's switching charge, Q(w) - I(setpoint) (w + delay_off - delay_on). Writes
+# model_params.txt in the folder, in the model's format.
+proc bench_model_blocks {folder} {
+    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count]
+    dict with params {}
+    if {![string is integer -strict $count] || $count < 2} { fail "model_blocks.par: count must be a whole number, 2 or more" }
+    set widths {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {![dict exists $params width_$index]} { fail "model_blocks.par has no width_$index" }
+        set width [dict get $params width_$index]
+        if {$width <= 0 || ($index > 1 && $width <= [lindex $widths end])} { fail "model_blocks.par: widths must be positive and rise" }
+        if {$lead + $width >= $slot} { fail "model_blocks.par: width_$index does not fit its slot" }
+        lappend widths $width
+    }
+
+    # Currents against OUT, UP into OUT and DN out of it, both positive
+    set voltages ""
+    foreach mode {0 1} {
+        foreach side {up dn} {
+            set table [read_table $folder/dc_fixed_sel${mode}_$side.dat out current]
+            set out [dict get $table out]
+            if {$voltages eq ""} {
+                set voltages $out
+            } elseif {[llength $out] != [llength $voltages]} {
+                fail "dc_fixed_sel${mode}_$side.dat has another voltage grid"
+            } else {
+                foreach a $out b $voltages {
+                    if {abs($a - $b) > 1e-6} { fail "dc_fixed_sel${mode}_$side.dat has another voltage grid" }
+                }
+            }
+            set sign [expr {$side eq "up" ? 1.0 : -1.0}]
+            set values {}
+            foreach current [dict get $table current] { lappend values [expr {$sign * $current}] }
+            set level [interpolate $voltages $values $setpoint]
+            if {$level <= 0} { fail "the $side current at the set point is not positive in mode $mode: $level A" }
+            dict set tables $mode $side $values
+            dict set levels $mode $side $level
+        }
+    }
+    for {set index 1} {$index < [llength $voltages]} {incr index} {
+        if {[lindex $voltages $index] <= [lindex $voltages $index-1]} { fail "the sweep's voltages do not rise" }
+    }
+
+    # Pulses: slot 0 quiet, a pulse that is not measured in slot 1, UP in slots 2 to
+    # count + 1, another pulse that is not measured, then DN in the next count slots
+    foreach mode {0 1} {
+        set table [read_table $folder/pulses_sel$mode.dat up dn iup idn]
+        set times [dict get $table scale]
+        foreach side {up dn} current_name {iup idn} first [list 2 [expr {$count + 3}]] {
+            set pin_name $side
+            set pins [dict get $table $pin_name]
+            set currents [dict get $table $current_name]
+            set level [dict get $levels $mode $side]
+            set baseline [integrate $times $currents 0.0 $slot]
+            set charges {}
+            set on_delays {}
+            set off_delays {}
+            for {set offset 0} {$offset < $count} {incr offset} {
+                set width [lindex $widths $offset]
+                set begin [expr {($first + $offset) * $slot}]
+                set pulses [switching $side $times $pins $currents [expr {$vdd / 2}] [expr {$level / 2}] $begin [expr {$begin + $slot}]]
+                if {[llength $pulses] != 1} { fail "mode $mode: [llength $pulses] $side pulses in the slot from $begin s, not one" }
+                lassign [lindex $pulses 0] rise fall current_on current_off
+                if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - $width) > 50e-12} {
+                    fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
+                }
+                lappend charges [expr {[integrate $times $currents $begin [expr {$begin + $slot}]] - $baseline}]
+                if {$width >= 1e-9} {
+                    lappend on_delays [expr {$current_on - $rise}]
+                    lappend off_delays [expr {$current_off - $fall}]
+                }
+            }
+            if {![llength $on_delays]} { fail "no pulse of 1 ns or more to take the delays from" }
+            set delay_on [expr {[tcl::mathop::+ {*}$on_delays] / [llength $on_delays]}]
+            set delay_off [expr {[tcl::mathop::+ {*}$off_delays] / [llength $off_delays]}]
+            if {$delay_on < 0 || $delay_off < 0} { fail "mode $mode: a negative $side delay" }
+            set switching_charges {}
+            foreach width $widths charge $charges {
+                lappend switching_charges [expr {$charge - $level * ($width + $delay_off - $delay_on)}]
+            }
+            dict set delays $mode $side [list $delay_on $delay_off]
+            dict set switched $mode $side $switching_charges
+        }
+    }
+
+    # Parameter file
+    set lines [list "points [llength $voltages]"]
+    for {set index 0} {$index < [llength $voltages]} {incr index} {
+        set row [format %.6f [lindex $voltages $index]]
+        foreach mode {0 1} {
+            foreach side {up dn} { append row [format " %.9e" [lindex [dict get $tables $mode $side] $index]] }
+        }
+        lappend lines $row
+    }
+    lappend lines "delays 4"
+    foreach mode {0 1} {
+        foreach side {up dn} number {0 1} {
+            lassign [dict get $delays $mode $side] delay_on delay_off
+            lappend lines [format "%d %d %.3f %.3f" $mode $number [expr {1e12 * $delay_on}] [expr {1e12 * $delay_off}]]
+        }
+    }
+    lappend lines "widths $count"
+    for {set index 0} {$index < $count} {incr index} {
+        set row [format %.3f [expr {1e12 * [lindex $widths $index]}]]
+        foreach mode {0 1} {
+            foreach side {up dn} { append row [format " %.6e" [lindex [dict get $switched $mode $side] $index]] }
+        }
+        lappend lines $row
+    }
+    set channel [open $folder/model_params.txt w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    foreach mode {0 1} suffix {"" _half} {
+        foreach side {up dn} {
+            lassign [dict get $delays $mode $side] delay_on delay_off
+            figure ${side}_current${suffix}_ua [expr {1e6 * [dict get $levels $mode $side]}]
+            figure ${side}_delay_on${suffix}_ps [expr {1e12 * $delay_on}]
+            figure ${side}_delay_off${suffix}_ps [expr {1e12 * $delay_off}]
+            figure ${side}_switching${suffix}_fc [expr {1e15 * [lindex [dict get $switched $mode $side] 0]}]
+        }
+    }
+}
+
+# model: the charge per cycle of each measured window from the transistor run (the load
+# current over the window, divided by the cycles) against the model's, and the largest
+# difference over the windows.
+proc model_charges {folder} {
+    set params [read_params $folder/model.par start window cycles windows]
+    dict with params {}
+    if {![string is integer -strict $cycles] || $cycles < 1} { fail "model.par: cycles must be a whole number, 1 or more" }
+    if {![string is integer -strict $windows] || $windows < 1} { fail "model.par: windows must be a whole number, 1 or more" }
+    if {$window <= 0} { fail "model.par: window must be positive" }
+    set table [read_table $folder/model.dat current]
+    set times [dict get $table scale]
+    set currents [dict get $table current]
+
+    set path $folder/model_windows.txt
+    if {![file readable $path]} { fail "no model result $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set model {}
+    foreach line $lines {
+        if {![regexp {^\s*(\d+)\s+(\S+)\s*$} $line -> index charge] || ![string is double -strict $charge]
+                || [string match -nocase *nan* $charge] || $index != [llength $model]} {
+            fail "$path: cannot read the line '$line'"
+        }
+        lappend model $charge
+    }
+    if {[llength $model] != $windows} { fail "$path holds [llength $model] windows, not $windows" }
+
+    set rows {}
+    for {set index 0} {$index < $windows} {incr index} {
+        set key phase_[expr {$index + 1}]
+        if {![dict exists $params $key]} { fail "model.par has no $key" }
+        set begin [expr {$start + $index * $window}]
+        set transistor [expr {[integrate $times $currents $begin [expr {$begin + $window}]] / $cycles}]
+        lappend rows [list [dict get $params $key] $transistor [lindex $model $index]]
+    }
+    return $rows
+}
+
+proc bench_model {folder} {
+    set worst -1.0
+    foreach row [model_charges $folder] {
+        lassign $row phase transistor model
+        set error [expr {abs($model - $transistor)}]
+        if {$error > $worst} {
+            set worst $error
+            set worst_phase $phase
+        }
+    }
+    figure error_fc [expr {1e15 * $worst}]
+    figure worst_phase_ns [expr {1e9 * $worst_phase}]
+}
+
 # Loop gain from a series voltage probe Vi (from the loop's input b to its output a, with
 # the shunt current probe off) and a shunt current probe into a (with Vi at 0). The decks
 # write a = v(a), b = v(b) and vi = i(Vi), so Tv = -a/b, Ti = -(1 + vi)/vi and
@@ -519,5 +699,7 @@ switch -- $bench {
     function { bench_function $folder }
     loop - buffer { bench_loop $folder }
     startup { bench_startup $folder }
+    model_blocks { bench_model_blocks $folder }
+    model { bench_model $folder }
     default { fail "no bench named $bench" }
 }
