@@ -387,12 +387,19 @@ proc bench_function {folder} {
 # model_blocks: the model's parameters from the block runs. The fixed-gate sweeps give
 # each side's current against OUT in both modes; the pulses of one side at a time, OUT
 # held at the set point, give the delays from the pin's 50 % point to the current's and
-# each width's switching charge, Q(w) - I(setpoint) (w + delay_off - delay_on). Writes
+# each width's switching charge, Q(w) - I(setpoint) (w + delay_off - delay_on), and 1 ns
+# pulses with OUT held near the side's rail its knee charge. Writes
 # model_params.txt in the folder, in the model's format.
 proc bench_model_blocks {folder} {
-    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count]
+    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count levels lag_level lag_width]
     dict with params {}
     if {![string is integer -strict $count] || $count < 2} { fail "model_blocks.par: count must be a whole number, 2 or more" }
+    if {![string is integer -strict $levels] || $levels < 2} { fail "model_blocks.par: levels must be a whole number, 2 or more" }
+    set knee_levels {}
+    for {set index 1} {$index <= $levels} {incr index} {
+        if {![dict exists $params level_$index]} { fail "model_blocks.par has no level_$index" }
+        lappend knee_levels [dict get $params level_$index]
+    }
     set widths {}
     for {set index 1} {$index <= $count} {incr index} {
         if {![dict exists $params width_$index]} { fail "model_blocks.par has no width_$index" }
@@ -423,23 +430,48 @@ proc bench_model_blocks {folder} {
             set level [interpolate $voltages $values $setpoint]
             if {$level <= 0} { fail "the $side current at the set point is not positive in mode $mode: $level A" }
             dict set tables $mode $side $values
-            dict set levels $mode $side $level
+            dict set on_levels $mode $side $level
         }
     }
     for {set index 1} {$index < [llength $voltages]} {incr index} {
         if {[lindex $voltages $index] <= [lindex $voltages $index-1]} { fail "the sweep's voltages do not rise" }
     }
 
-    # Pulses: slot 0 quiet, a pulse that is not measured in slot 1, UP in slots 2 to
-    # count + 1, another pulse that is not measured, then DN in the next count slots
+    # Pulses: slot 0 quiet, then for each side a pulse that is not measured and count
+    # slots of widths with OUT at the set point. Knees: slot 0 quiet, then for each side a
+    # pulse that is not measured, two runs of levels slots of 1 ns pulses with OUT held
+    # at each level from the side's own rail, IDLE at the set point in the first and at
+    # OUT's level in the second, and two 0.5 ns pulses at lag_level, the same way.
+    set side_slots [expr {3 + 2 * $levels}]
     foreach mode {0 1} {
         set table [read_table $folder/pulses_sel$mode.dat up dn iup idn]
         set times [dict get $table scale]
-        foreach side {up dn} current_name {iup idn} first [list 2 [expr {$count + 3}]] {
+        set knee_table [read_table $folder/knees_sel$mode.dat up dn iup idn out hold]
+        set knee_times [dict get $knee_table scale]
+
+        # Output capacitance: the holding source's charge from 0.5 ns before each slot of
+        # the first run of levels to 1 ns into it, against OUT's step, fitted through zero
+        set outs [dict get $knee_table out]
+        set holds [dict get $knee_table hold]
+        set numerator 0.0
+        set denominator 0.0
+        foreach first [list 2 [expr {2 + $side_slots}]] {
+            for {set offset 0} {$offset < $levels} {incr offset} {
+                set begin [expr {($first + $offset) * $slot}]
+                set step [expr {[interpolate $knee_times $outs [expr {$begin + 1e-9}]] - [interpolate $knee_times $outs [expr {$begin - 1e-9}]]}]
+                set charge [expr {-[integrate $knee_times $holds [expr {$begin - 0.5e-9}] [expr {$begin + 1e-9}]]}]
+                set numerator [expr {$numerator + $charge * $step}]
+                set denominator [expr {$denominator + $step * $step}]
+            }
+        }
+        if {$denominator < 1e-4} { fail "mode $mode: OUT does not step in the runs of levels" }
+        dict set capacitances $mode [expr {$numerator / $denominator}]
+
+        foreach side {up dn} current_name {iup idn} first [list 2 [expr {$count + 3}]] knee_first [list 2 [expr {2 + $side_slots}]] {
             set pin_name $side
             set pins [dict get $table $pin_name]
             set currents [dict get $table $current_name]
-            set level [dict get $levels $mode $side]
+            set level [dict get $on_levels $mode $side]
             set baseline [integrate $times $currents 0.0 $slot]
             set charges {}
             set on_delays {}
@@ -469,6 +501,69 @@ proc bench_model_blocks {folder} {
             }
             dict set delays $mode $side [list $delay_on $delay_off]
             dict set switched $mode $side $switching_charges
+
+            # Knee charge: what a 1 ns pulse with OUT near the rail delivers with IDLE at
+            # the set point, less what it delivers with IDLE at OUT's level. The units'
+            # joined drain follows OUT into the knee and is given back from IDLE after
+            # turn-off. Both runs see the same steps of OUT, whose charge onto this side's
+            # output drains cancels, and each is taken from 1 ns into its slot.
+            set knee {}
+            for {set offset 0} {$offset <= $levels} {incr offset} {
+                if {$offset < $levels} {
+                    set out [lindex $knee_levels $offset]
+                    set width 1e-9
+                    set slots [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]]
+                } else {
+                    set out $lag_level
+                    set width $lag_width
+                    set slots [list [expr {$knee_first + 2 * $levels}] [expr {$knee_first + 2 * $levels + 1}]]
+                }
+                if {$side eq "up"} { set out [expr {$vdd - $out}] }
+                set current [interpolate $voltages [dict get $tables $mode $side] $out]
+                if {$current <= 0} { fail "mode $mode: no $side current with OUT at $out V" }
+                set charges {}
+                set knee_pins [dict get $knee_table $pin_name]
+                set knee_currents [dict get $knee_table $current_name]
+                foreach index $slots {
+                    set begin [expr {$index * $slot}]
+                    set pulses [switching $side $knee_times $knee_pins $knee_currents [expr {$vdd / 2}] [expr {$current / 2}] $begin [expr {$begin + $slot}]]
+                    if {[llength $pulses] != 1} { fail "mode $mode: [llength $pulses] $side pulses in the slot from $begin s, not one" }
+                    lassign [lindex $pulses 0] rise fall
+                    if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - $width) > 50e-12} {
+                        fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
+                    }
+                    lappend charges [integrate $knee_times $knee_currents [expr {$begin + 1e-9}] [expr {$begin + $slot}]]
+                }
+                set charge [expr {[lindex $charges 0] - [lindex $charges 1]}]
+                if {$offset < $levels} { lappend knee [list $out $charge] } else { set short_knee $charge }
+            }
+
+            # The joined drain follows OUT with a time constant lag, so a pulse on for t
+            # gives back K (1 - exp(-t / lag)): lag from the two widths at one level, and
+            # the table scaled to its settled value K
+            set knee [lsort -real -index 0 $knee]
+            set lag_out [expr {$side eq "up" ? $vdd - $lag_level : $lag_level}]
+            set long_knee [interpolate [lmap row $knee {lindex $row 0}] [lmap row $knee {lindex $row 1}] $lag_out]
+            set long_time [expr {1e-9 + $delay_off - $delay_on}]
+            set short_time [expr {$lag_width + $delay_off - $delay_on}]
+            if {$short_time <= 0 || abs($long_knee) < 1e-16} { fail "mode $mode: no $side knee charge to take the lag from" }
+            set ratio [expr {$short_knee / $long_knee}]
+            if {$ratio >= 1.0} {
+                set lag 0.0
+            } elseif {$ratio <= $short_time / $long_time} {
+                fail "mode $mode: the $side knee charge of the short pulse is too small for a lag ($ratio)"
+            } else {
+                set low 1e-15
+                set high 1e-6
+                for {set step 0} {$step < 100} {incr step} {
+                    set lag [expr {sqrt($low * $high)}]
+                    if {(1 - exp(-$short_time / $lag)) / (1 - exp(-$long_time / $lag)) > $ratio} { set low $lag } else { set high $lag }
+                }
+            }
+            set settled [expr {$lag > 0 ? 1.0 - exp(-$long_time / $lag) : 1.0}]
+            set knee [lmap row $knee {list [lindex $row 0] [expr {[lindex $row 1] / $settled}]}]
+            dict set lags $mode $side $lag
+            dict set knees $mode $side $knee
         }
     }
 
@@ -496,17 +591,36 @@ proc bench_model_blocks {folder} {
         }
         lappend lines $row
     }
+    set capacitance [expr {([dict get $capacitances 0] + [dict get $capacitances 1]) / 2}]
+    if {$capacitance <= 0} { fail "the output capacitance is not positive: $capacitance F" }
+    lappend lines [format "output %.6e" $capacitance]
+    lappend lines "lags 4"
+    foreach mode {0 1} {
+        foreach side {up dn} number {0 1} {
+            lappend lines [format "%d %d %.3f" $mode $number [expr {1e12 * [dict get $lags $mode $side]}]]
+        }
+    }
+    foreach side {up dn} number {0 1} {
+        lappend lines "knee $number $levels"
+        foreach row0 [dict get $knees 0 $side] row1 [dict get $knees 1 $side] {
+            lappend lines [format "%.6f %.6e %.6e" [lindex $row0 0] [lindex $row0 1] [lindex $row1 1]]
+        }
+    }
     set channel [open $folder/model_params.txt w]
     puts $channel [join $lines \n]
     close $channel
 
+    figure output_ff [expr {1e15 * $capacitance}]
     foreach mode {0 1} suffix {"" _half} {
         foreach side {up dn} {
             lassign [dict get $delays $mode $side] delay_on delay_off
-            figure ${side}_current${suffix}_ua [expr {1e6 * [dict get $levels $mode $side]}]
+            figure ${side}_current${suffix}_ua [expr {1e6 * [dict get $on_levels $mode $side]}]
             figure ${side}_delay_on${suffix}_ps [expr {1e12 * $delay_on}]
             figure ${side}_delay_off${suffix}_ps [expr {1e12 * $delay_off}]
             figure ${side}_switching${suffix}_fc [expr {1e15 * [lindex [dict get $switched $mode $side] 0]}]
+            set edge [expr {$side eq "up" ? [lindex [dict get $knees $mode $side] end 1] : [lindex [dict get $knees $mode $side] 0 1]}]
+            figure ${side}_knee${suffix}_fc [expr {1e15 * $edge}]
+            figure ${side}_lag${suffix}_ps [expr {1e12 * [dict get $lags $mode $side]}]
         }
     }
 }

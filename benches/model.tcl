@@ -59,12 +59,17 @@ proc pin_pwl {edges vdd} {
 }
 
 # Control lines for each mode, since ngspice does not put a variable into a file name
-proc pulse_runs {stop} {
+proc pulse_runs {name stop} {
     set lines {}
     foreach mode {0 1} {
         lappend lines "alterparam sel=$mode" reset "tran 10p $stop 0 20p" \
-            "let up = v(upsource)" "let dn = v(dnsource)" "let iup = i(vsenseup)" "let idn = i(vsensedn)" \
-            "wrdata pulses_sel$mode.dat up dn iup idn" "destroy all"
+            "let up = v(upsource)" "let dn = v(dnsource)" "let iup = i(vsenseup)" "let idn = i(vsensedn)"
+        if {$name eq "knees"} {
+            lappend lines "let out = v(out)" "let hold = i(vhold)" "wrdata ${name}_sel$mode.dat up dn iup idn out hold"
+        } else {
+            lappend lines "wrdata ${name}_sel$mode.dat up dn iup idn"
+        }
+        lappend lines "destroy all"
     }
     return [join $lines \n]
 }
@@ -108,11 +113,10 @@ set preamble [join [list \
 
 # PULSES OF ONE SIDE, OUT HELD
 # The whole pump with OUT held at the set point by a source, in both modes. Slot 0 is
-# quiet, then one UP pulse a slot for each width, then one DN pulse a slot. Each side's
-# first pulse after a long idle time takes back 15 to 20 fC more at turn-on (tt, first
-# trial), so every measured pulse follows one of its own side a slot earlier, as in a
-# 100 MHz train, and the slot before each side's first width holds a 1 ns pulse that is
-# not measured.
+# quiet, then for each side a 1 ns pulse that is not measured and one pulse a slot for
+# each width. Each side's first pulse after a long idle time takes back 15 to 20 fC more
+# at turn-on (tt, first trial), so every measured pulse follows one of its own side a
+# slot earlier, as in a 100 MHz train.
 set slot 10e-9
 set lead 2e-9
 set widths {0.3e-9 0.5e-9 1e-9 2e-9 3e-9}
@@ -157,13 +161,81 @@ print gate
 let replica = v(rep)
 print replica
 save v(upsource) v(dnsource) i(vsenseup) i(vsensedn)
-[pulse_runs $stop]
+[pulse_runs pulses $stop]
 .endc
 .end"]
 if {![regexp -line {^gate\s*=\s*(\S+)} $log -> gate] || ![string is double -strict $gate]} { fail "pulses.log: no operating point of the UP gate" }
 if {![regexp -line {^replica\s*=\s*(\S+)} $log -> replica] || abs($replica - $setpoint) > 5e-3} {
     fail "pulses.log: the replica drain is not held at the set point"
 }
+
+# KNEE PULSES
+# With OUT near a side's rail its cascode leaves saturation and the units' joined drain
+# follows OUT, taking charge that it gives back to IDLE after turn-off. Over a train IDLE
+# stays within 50 mV of the set point while OUT swings (ff_hot, vpos 0, first trial), so
+# here IDLE is held by a source and the buffer's output is left open. For each side, a
+# 1 ns pulse that is not measured, then two runs of 1 ns pulses, one a slot, with OUT
+# stepped at each slot's start to each level from the side's rail: IDLE stays at the set
+# point in the first run and follows OUT in the second. Two 0.5 ns pulses at one level,
+# the same way, give the time in which the joined drain follows OUT.
+set levels {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.6}
+set level_count [llength $levels]
+set lag_level 0.25
+set lag_width 0.5e-9
+set side_slots [expr {3 + 2 * $level_count}]
+set up_edges {}
+set dn_edges {}
+set hold [list 0 $setpoint]
+set idle [list 0 $setpoint]
+foreach side {up dn} first [list 1 [expr {1 + $side_slots}]] {
+    set rise [expr {$first * $slot + $lead}]
+    lappend ${side}_edges $rise [expr {$rise + 1e-9}]
+    for {set index 0} {$index < 2 * $level_count + 2} {incr index} {
+        set begin [expr {($first + 1 + $index) * $slot}]
+        set rise [expr {$begin + $lead}]
+        set lagging [expr {$index >= 2 * $level_count}]
+        lappend ${side}_edges $rise [expr {$rise + ($lagging ? $lag_width : 1e-9)}]
+        set level [expr {$lagging ? $lag_level : [lindex $levels [expr {$index % $level_count}]]}]
+        if {$side eq "up"} { set level [expr {$vdd - $level}] }
+        lappend hold $begin [lindex $hold end] [expr {$begin + 100e-12}] $level
+        set following [expr {$lagging ? $index == 2 * $level_count + 1 : $index >= $level_count}]
+        lappend idle $begin [lindex $idle end] [expr {$begin + 100e-12}] [expr {$following ? $level : $setpoint}]
+    }
+    set begin [expr {($first + $side_slots) * $slot}]
+    lappend hold $begin [lindex $hold end] [expr {$begin + 100e-12}] $setpoint
+    lappend idle $begin [lindex $idle end] [expr {$begin + 100e-12}] $setpoint
+}
+set stop [expr {(1 + 2 * $side_slots) * $slot + 1e-9}]
+spice knees "* Opatrak model: pulses of one side with OUT held near its rail, IDLE held
+.param sel=0
+$preamble
+
+* PULSES
+VUP upsource 0 pwl(
+[pin_pwl $up_edges $vdd] )
+RUP upsource up 1k
+VDN dnsource 0 pwl(
+[pin_pwl $dn_edges $vdd] )
+RDN dnsource dn 1k
+
+* OUT AND IDLE HELD, SIDE CURRENTS SENSED
+XDUT vdd 0 iref up dn sel out outu outd rep rep idle drive opatrak_open
+VSENSEUP outu out 0
+VSENSEDN out outd 0
+VHOLD out 0 pwl(
+[format_pwl $hold] )
+VIDLE idle 0 pwl(
+[format_pwl $idle] )
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-6
+save v(upsource) v(dnsource) i(vsenseup) i(vsensedn) v(out) i(vhold)
+[pulse_runs knees $stop]
+.endc
+.end"
 
 # CURRENTS AGAINST OUT, UP GATE FIXED
 # Over one train the 27 kHz filter holds UPG where the replica set it, so the main UP
@@ -188,7 +260,8 @@ XDRV vdd 0 up dn sel upn_a upi_a upn_b upi_b dnp_a dni_a dnp_b dni_b opatrak_dri
 VUPR upr 0 $gate
 VUPG upg 0 $gate
 VREP rep 0 $setpoint
-VIDLE idle 0 $setpoint
+VIDLE idle 0 pwl(
+[format_pwl $idle] )
 VOUT out 0 $setpoint
 .dc VOUT $low $high 0.02
 
@@ -200,8 +273,10 @@ set wr_vecnames
 .endc
 .end"
 
-set lines [list "vdd = $vdd" "setpoint = $setpoint" "slot = $slot" "lead = $lead" "count = $count"]
+set lines [list "vdd = $vdd" "setpoint = $setpoint" "slot = $slot" "lead = $lead" "count = $count" "levels = $level_count"]
 for {set index 0} {$index < $count} {incr index} { lappend lines "width_[expr {$index + 1}] = [lindex $widths $index]" }
+for {set index 0} {$index < $level_count} {incr index} { lappend lines "level_[expr {$index + 1}] = [lindex $levels $index]" }
+lappend lines "lag_level = $lag_level" "lag_width = $lag_width"
 write_file model_blocks.par [join $lines \n]
 if {[catch {exec tclsh [file join $root benches figures.tcl] model_blocks $folder} printed]} { fail "model_blocks: $printed" }
 puts $printed

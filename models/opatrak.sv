@@ -9,6 +9,7 @@ module opatrak #(
     input  logic sel,         // high selects the second current
     input  real  v_out,       // V
     output real  i_out,       // A, into OUT
+    output real  c_out,       // F, the pump's own capacitance on OUT
     output logic up_on,       // UP current flowing to OUT
     output logic dn_on,       // DN current flowing from OUT
     output logic ready        // parameters read
@@ -29,6 +30,11 @@ module opatrak #(
     int  width_count;
     real table_width [MAX_WIDTHS];
     real table_charge [2][2][MAX_WIDTHS];
+    real lag [2][2];  // ps
+    real capacitance;
+    int  knee_count [2];
+    real knee_v [2][MAX_POINTS];
+    real knee_charge [2][2][MAX_POINTS];
 
     function real current(input int mode, input int side, input real v);
         int index;
@@ -52,11 +58,28 @@ module opatrak #(
         return table_charge[mode][side][index] + fraction * (table_charge[mode][side][index + 1] - table_charge[mode][side][index]);
     endfunction
 
+    // Settled charge that the units' joined drain takes from OUT while it follows OUT into
+    // the knee, and gives back to IDLE after turn-off
+    function real knee(input int mode, input int side, input real v);
+        int index, count;
+        real fraction;
+        count = knee_count[side];
+        if (v <= knee_v[side][0]) return knee_charge[mode][side][0];
+        if (v >= knee_v[side][count - 1]) return knee_charge[mode][side][count - 1];
+        index = 0;
+        while (knee_v[side][index + 1] < v) index++;
+        fraction = (v - knee_v[side][index]) / (knee_v[side][index + 1] - knee_v[side][index]);
+        return knee_charge[mode][side][index] + fraction * (knee_charge[mode][side][index + 1] - knee_charge[mode][side][index]);
+    endfunction
+
     // PARAMETER FILE
     // Named by +params=FILE. Lines, in this order:
     //   points N        then N lines: v i_up_sel0 i_dn_sel0 i_up_sel1 i_dn_sel1 (V, A)
     //   delays 4        then 4 lines: mode side on_ps off_ps
     //   widths M        then M lines: width_ps q_up_sel0 q_dn_sel0 q_up_sel1 q_dn_sel1 (C)
+    //   output C        the capacitance on OUT (F)
+    //   lags 4          then 4 lines: mode side lag_ps
+    //   knee 0 K        then K lines: v q_sel0 q_sel1 (UP; V, C), and knee 1 K for DN
     // Any other content, a short file or a value that is not a number stops the run.
     task fatal_file(input reg [8*256:1] path, input reg [8*64:1] what);
         $fatal(1, "opatrak model: %0s: %0s", path, what);
@@ -105,6 +128,32 @@ module opatrak #(
                 for (side = 0; side < 2; side++) read_real(file, path, table_charge[mode][side][row]);
         end
 
+        if ($fscanf(file, " output %f", value) != 1 || value < 0.0 || value > 1e-9) fatal_file(path, "expected 'output' and a capacitance");
+        capacitance = value;
+
+        if ($fscanf(file, " lags %d", count) != 1 || count != 4) fatal_file(path, "expected 'lags 4'");
+        for (row = 0; row < 4; row++) begin
+            read_real(file, path, value);
+            mode = int'(value);
+            read_real(file, path, value);
+            side = int'(value);
+            if (mode < 0 || mode > 1 || side < 0 || side > 1) fatal_file(path, "bad mode or side in lags");
+            read_real(file, path, lag[mode][side]);
+            if (lag[mode][side] < 0.0) fatal_file(path, "negative lag");
+        end
+
+        for (side = 0; side < 2; side++) begin
+            if ($fscanf(file, " knee %d %d", mode, count) != 2 || mode != side || count < 2 || count > MAX_POINTS)
+                fatal_file(path, "expected a knee table");
+            knee_count[side] = count;
+            for (row = 0; row < count; row++) begin
+                read_real(file, path, knee_v[side][row]);
+                if (row > 0 && knee_v[side][row] <= knee_v[side][row - 1]) fatal_file(path, "knee voltages must rise");
+                read_real(file, path, knee_charge[0][side][row]);
+                read_real(file, path, knee_charge[1][side][row]);
+            end
+        end
+
         if ($fscanf(file, " %s", extra) == 1) fatal_file(path, "unexpected text after the tables");
         $fclose(file);
         for (mode = 0; mode < 2; mode++)
@@ -115,8 +164,10 @@ module opatrak #(
     reg [8*256:1] params_path;
     initial begin
         ready = 1'b0;
+        c_out = 0.0;
         if (!$value$plusargs("params=%s", params_path)) $fatal(1, "opatrak model: no +params=FILE");
         read_params(params_path);
+        c_out = capacitance;
         ready = 1'b1;
     end
 
@@ -125,12 +176,31 @@ module opatrak #(
         return value !== 1'b0 && value !== 1'b1;
     endfunction
 
+    // JOINED DRAINS
+    // While a side conducts, its knee charge q follows knee(v_out) with the side's lag,
+    // dq/dt = (knee(v_out) - q) / lag, from zero at turn-on. It is added at turn-off.
+    real up_node, dn_node;  // C
+    real node_time_ps;
+
+    function real follow(input real value, input real target, input real lag_ps, input real step_ps);
+        if (lag_ps <= 0.0) return target;
+        return target + (value - target) * $exp(-step_ps / lag_ps);
+    endfunction
+
+    initial begin
+        up_node = 0.0;
+        dn_node = 0.0;
+        node_time_ps = 0.0;
+    end
+
     // STEERING
     // Each side's current starts delay_on after its input rises and stops delay_off after it
-    // falls. The mode is sampled at each input edge, since SEL is static.
+    // falls, when the pulse's switching charge and its knee charge at that OUT are added.
+    // The mode is sampled at each input edge, since SEL is static.
     int  mode;
     real up_rise_ps, dn_rise_ps;
     real up_switching, dn_switching;  // A
+    real up_charge, dn_charge;        // C
 
     assign mode = (sel === 1'b1) ? 1 : 0;
 
@@ -149,9 +219,15 @@ module opatrak #(
             up_on <= #(delay_on[mode][0]) 1'b1;
         end else begin
             up_on <= #(delay_off[mode][0]) 1'b0;
-            up_switching <= #(delay_off[mode][0])
-                switching_charge(mode, 0, $realtime - up_rise_ps) / (SWITCHING_SPREAD_PS * 1e-12);
-            up_switching <= #(delay_off[mode][0] + SWITCHING_SPREAD_PS) 0.0;
+            up_charge = switching_charge(mode, 0, $realtime - up_rise_ps);
+            fork
+                begin
+                    #(delay_off[mode][0]);
+                    up_switching = (up_charge + up_node) / (SWITCHING_SPREAD_PS * 1e-12);
+                    #(SWITCHING_SPREAD_PS);
+                    up_switching = 0.0;
+                end
+            join_none
         end
     end
 
@@ -163,10 +239,27 @@ module opatrak #(
             dn_on <= #(delay_on[mode][1]) 1'b1;
         end else begin
             dn_on <= #(delay_off[mode][1]) 1'b0;
-            dn_switching <= #(delay_off[mode][1])
-                switching_charge(mode, 1, $realtime - dn_rise_ps) / (SWITCHING_SPREAD_PS * 1e-12);
-            dn_switching <= #(delay_off[mode][1] + SWITCHING_SPREAD_PS) 0.0;
+            dn_charge = switching_charge(mode, 1, $realtime - dn_rise_ps);
+            fork
+                begin
+                    #(delay_off[mode][1]);
+                    dn_switching = (dn_charge + dn_node) / (SWITCHING_SPREAD_PS * 1e-12);
+                    #(SWITCHING_SPREAD_PS);
+                    dn_switching = 0.0;
+                end
+            join_none
         end
+    end
+
+    // Joined-drain charge while conducting
+    always @(v_out, up_on, dn_on, ready) begin
+        if (ready === 1'b1) begin
+            if (up_on === 1'b1) up_node = follow(up_node, knee(mode, 0, v_out), lag[mode][0], $realtime - node_time_ps);
+            else up_node = 0.0;
+            if (dn_on === 1'b1) dn_node = follow(dn_node, knee(mode, 1, v_out), lag[mode][1], $realtime - node_time_ps);
+            else dn_node = 0.0;
+        end
+        node_time_ps = $realtime;
     end
 
     // OUTPUT CURRENT

@@ -4,8 +4,9 @@
 module opatrak_tb;
 
     // LOOP FILTER
-    // 10 pF in series with 5 kohm, shunted by 1 pF, with the transistor bench's restore of
-    // the filter capacitor to the set point through 10 ohm in each window's tail.
+    // 10 pF in series with 5 kohm, shunted by 1 pF and the pump's own capacitance, with
+    // the transistor bench's restore of the filter capacitor to the set point through
+    // 10 ohm in each window's tail.
     localparam real C_SHUNT = 1e-12;
     localparam real C_FILTER = 10e-12;
     localparam real R_FILTER = 5e3;
@@ -13,11 +14,11 @@ module opatrak_tb;
     localparam real STEP_PS = 1.0;
 
     logic up, dn, sel;
-    real  v_out, v_filter, i_out;
+    real  v_out, v_filter, i_out, c_out, v_previous;
     logic up_on, dn_on, ready;
 
     opatrak dut (
-        .up(up), .dn(dn), .sel(sel), .v_out(v_out), .i_out(i_out),
+        .up(up), .dn(dn), .sel(sel), .v_out(v_out), .i_out(i_out), .c_out(c_out),
         .up_on(up_on), .dn_on(dn_on), .ready(ready)
     );
 
@@ -130,10 +131,13 @@ module opatrak_tb;
             end
             v_filter = v_filter + STEP_PS * 1e-12 / C_FILTER
                        * ((v_out - v_filter) / R_FILTER - restoring * (v_filter - setpoint) / R_RESTORE);
-            v_out = v_out + STEP_PS * 1e-12 / C_SHUNT * (i_out - (v_out - v_filter) / R_FILTER);
+            v_previous = v_out;
+            v_out = v_out + STEP_PS * 1e-12 / (C_SHUNT + c_out) * (i_out - (v_out - v_filter) / R_FILTER);
             if ($realtime > start_ps) begin
                 if (window < 0) window = 0;
-                charge = charge + i_out * STEP_PS * 1e-12;
+                // load current, as the transistor bench senses it: the pump's own
+                // capacitance on OUT keeps its share
+                charge = charge + i_out * STEP_PS * 1e-12 - c_out * (v_out - v_previous);
                 if ($realtime >= start_ps + (window + 1) * window_ps - 0.5 * STEP_PS) begin
                     $fdisplay(result_file, "%0d %.9e", window, charge / cycles);
                     window = window + 1;

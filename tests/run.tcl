@@ -40,6 +40,27 @@ proc printed {text} {
     return $values
 }
 
+# The model's testbench in Icarus, on the case's parameter file and stimulus, with the
+# plus-arguments of its file "arguments". Prints window_N = charge per cycle in fC.
+proc run_testbench {work} {
+    set here [pwd]
+    set sources [list [file join $here models opatrak.sv] [file join $here models opatrak_tb.sv]]
+    if {[catch {exec iverilog -g2012 -o [file join $work model.vvp] {*}$sources 2>@1} message]} {
+        return [list 1 "iverilog failed: $message"]
+    }
+    set arguments [regexp -all -inline {\S+} [read_file [file join $work arguments]]]
+    cd $work
+    set status [catch {exec vvp -n model.vvp +params=model_params.txt +stimulus=model_stimulus.txt +result=model_windows.txt {*}$arguments 2>@1} output]
+    cd $here
+    if {$status || [regexp {FATAL|fatal|ERROR} $output]} { return [list 1 $output] }
+    set lines {}
+    foreach line [split [string trim [read_file [file join $work model_windows.txt]]] \n] {
+        if {![regexp {^(\d+)\s+(\S+)$} $line -> index charge]} { return [list 1 "unreadable result line '$line'"] }
+        lappend lines "window_$index = [expr {1e15 * $charge}]"
+    }
+    return [list 0 [join $lines \n]]
+}
+
 proc run_case {case work} {
     file delete -force $work
     file mkdir $work
@@ -65,7 +86,11 @@ proc run_case {case work} {
     }
     set problems {}
     foreach bench [lsort -unique [lmap item $wanted {lindex $item 0}]] {
-        set status [catch {exec tclsh benches/figures.tcl $bench $work 2>@1} output]
+        if {$bench eq "testbench"} {
+            lassign [run_testbench $work] status output
+        } else {
+            set status [catch {exec tclsh benches/figures.tcl $bench $work 2>@1} output]
+        }
         set values [printed $output]
         foreach item $wanted {
             lassign $item name figure value tolerance
