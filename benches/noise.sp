@@ -26,16 +26,24 @@ VHOLD out 0 dc {vdd/2} ac 1
 HSENSE sense 0 VHOLD 1
 
 .control
+set wr_singlescale
+set wr_vecnames
+shell rm -f noise_spectrum.dat noise_generators.dat noise_devices.dat
+
 * The pump is held static here. Its devices make no noise in a transient and ngspice has
 * no periodic noise analysis, so this is an estimate for the pulsed pump.
-* 20 points a decade from 10 kHz put 1 MHz at index 40
-noise v(sense) VHOLD dec 20 10k 100meg
+* 20 points a decade from 10 kHz put 1 MHz at index 40. The summary step of 1 keeps every
+* noise generator's own density at every point, in V/rtHz like the total.
+noise v(sense) VHOLD dec 20 10k 100meg 1
 setplot noise1
+wrdata noise_generators.dat all
 if abs(frequency[40] - 1e6) < 1
   let iout_pa = onoise_spectrum[40] * 1e12
   print iout_pa
 else
   echo "error: the noise analysis has no point at 1 MHz"
 end
+let spectrum_pa = onoise_spectrum * 1e12
+wrdata noise_spectrum.dat spectrum_pa
 .endc
 .end
