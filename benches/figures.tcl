@@ -498,6 +498,75 @@ proc bench_startup {folder} {
     figure buffer_us [expr {1e6 * $settle(idle)}]
 }
 
+# noise: every noise generator's density at the output, in V/rtHz on the 1 V/A sense, so
+# in A/rtHz. A generator is named after its device with a last part for its kind
+# (DEVICE.id, DEVICE_thermal), and the device's own vector holds their root sum of
+# squares. Devices are grouped by the block in the third level of their instance path,
+# xdut.xpump.BLOCK; those outside xdut are the testbench's own.
+proc bench_noise {folder} {
+    file delete $folder/noise_devices.dat
+    set table [read_table $folder/noise_generators.dat onoise_spectrum]
+    set frequencies [dict get $table scale]
+    set row ""
+    for {set index 0} {$index < [llength $frequencies]} {incr index} {
+        if {abs([lindex $frequencies $index] - 1e6) < 1} { set row $index }
+    }
+    if {$row eq ""} { fail "the noise analysis has no point at 1 MHz" }
+
+    # DEVICES
+    set devices [dict create]
+    foreach name [dict keys $table] {
+        if {![regexp {^onoise[._](.+)$} $name -> device] || $device eq "spectrum"} continue
+        if {[regexp {^(.+)[._][^._]+$} $name -> parent] && [dict exists $table $parent]} continue
+        set density [lindex [dict get $table $name] $row]
+        if {$density < 0} { fail "$name is negative at 1 MHz" }
+        dict set devices $device [expr {$density * $density}]
+    }
+    if {![dict size $devices]} { fail "$folder/noise_generators.dat has no device's noise" }
+
+    # BLOCKS
+    set blocks {xcore core xbias bias xfilter filter xamp amp xbuf buffer xdrv driver}
+    foreach {instance block} $blocks { set power($block) 0.0 }
+    set power(bench) 0.0
+    set total 0.0
+    set lines {}
+    foreach device [dict keys $devices] {
+        set path [split [regsub {^[a-z]\.} $device ""] .]
+        if {[lindex $path 0] ne "xdut"} {
+            set block bench
+        } elseif {[dict exists $blocks [lindex $path 2]]} {
+            set block [dict get $blocks [lindex $path 2]]
+        } else {
+            fail "the device $device is in no block of the pump"
+        }
+        set density [dict get $devices $device]
+        set power($block) [expr {$power($block) + $density}]
+        set total [expr {$total + $density}]
+        lappend lines [list $device $block $density]
+    }
+
+    # The devices' sum must give the analysis' own total, or a generator has been taken
+    # for a device (or missed), and every block figure would be wrong with it.
+    set spectrum [lindex [dict get $table onoise_spectrum] $row]
+    if {$spectrum <= 0} { fail "no output noise at 1 MHz" }
+    if {abs(sqrt($total) / $spectrum - 1.0) > 0.01} {
+        fail "the devices' noise adds up to [format %.4g [expr {1e12 * sqrt($total)}]] pA/rtHz, not the analysis' [format %.4g [expr {1e12 * $spectrum}]] pA/rtHz"
+    }
+
+    set channel [open $folder/noise_devices.dat w]
+    puts $channel "device block density_a2_hz"
+    foreach line [lsort -real -decreasing -index 2 $lines] {
+        puts $channel [format "%s %s %.6e" {*}$line]
+    }
+    close $channel
+
+    foreach {instance block} $blocks {
+        figure ${block}_pa [expr {1e12 * sqrt($power($block))}]
+    }
+    figure bench_pa [expr {1e12 * sqrt($power(bench))}] "(the testbench's own resistors)"
+    figure sum_pa [expr {1e12 * sqrt($total)}]
+}
+
 # MAIN
 
 # Sourced by the datasheet's plot script for its readers and loop-gain code alone
@@ -519,5 +588,6 @@ switch -- $bench {
     function { bench_function $folder }
     loop - buffer { bench_loop $folder }
     startup { bench_startup $folder }
+    noise { bench_noise $folder }
     default { fail "no bench named $bench" }
 }
