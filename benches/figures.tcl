@@ -272,14 +272,18 @@ proc headroom {params up down} {
     return $worst
 }
 
-proc bench_ratio {folder} {
+proc ratio_error {folder} {
     lassign [currents $folder] params up down
     set out [expr {0.5 * [dict get $params vdd]}]
     set up_current [interpolate [dict get $up out] [dict get $up current] $out]
     set down_current [interpolate [dict get $down out] [dict get $down current] $out]
     set mean [expr {0.5 * ($up_current + $down_current)}]
     if {$mean <= 0} { fail "no pump current at OUT = $out V" }
-    figure error_pct [expr {100.0 * ($up_current - $down_current) / $mean}]
+    return [expr {100.0 * ($up_current - $down_current) / $mean}]
+}
+
+proc bench_ratio {folder} {
+    figure error_pct [ratio_error $folder]
 }
 
 # charge: each side's output current against its own pin, and OUT's ripple, besides the
