@@ -200,3 +200,38 @@ foreach {begin offset} {170e-9 0 250e-9 10e-9} {
     }
 }
 plot $output/function_current.png "Current into the loop filter, +1 ns then -1 ns, tt" "time (ns)" "current (uA)" {0 20} {-150 150} 0 [list [list "tt" "#1f4e9c" $times $currents]]
+
+# NOISE SPECTRUM
+# Output noise current with both sources on and OUT held at VDD/2, tt
+set table [read_table $run/noise/tt/noise_spectrum.dat spectrum_pa]
+plot $output/noise_spectrum.png "Output noise current, both sources on, OUT at VDD/2, tt" "frequency (Hz)" "noise (pA/rtHz)" {1e4 1e8} {0 60} 1 \
+    [list [list "tt" "#1f4e9c" [dict get $table scale] [dict get $table spectrum_pa]]]
+
+# MISMATCH SAMPLES
+# Ratio error of every fixed-seed sample at tt, sorted and drawn as steps
+set errors {}
+foreach folder [glob -nocomplain -directory $run/ratio -type d tt_sample_*] {
+    lappend errors [ratio_error $folder]
+}
+if {[llength $errors] < 2} { fail "$run/ratio holds fewer than two mismatch samples" }
+set count [llength $errors]
+set mean [expr {[tcl::mathop::+ {*}$errors] / $count}]
+set squares 0.0
+foreach error $errors { set squares [expr {$squares + ($error - $mean) ** 2}] }
+set sigma [expr {sqrt($squares / ($count - 1))}]
+set ranks {}
+set steps {}
+set rank 0
+foreach error [lsort -real $errors] {
+    incr rank
+    lappend ranks [expr {$rank - 0.5}] [expr {$rank + 0.5}]
+    lappend steps $error $error
+}
+set limit [expr {ceil(max(abs([lindex $steps 0]), abs([lindex $steps end])))}]
+set band {}
+foreach {name level} [list "mean + sigma" [expr {$mean + $sigma}] "mean - sigma" [expr {$mean - $sigma}]] {
+    lappend band [list $name "#888888" [list 0.5 [expr {$count + 0.5}]] [list $level $level] dashed]
+}
+plot $output/mismatch_samples.png [format "UP/DN current error of %d mismatch samples at tt, sigma %.2f %%" $count $sigma] \
+    "sample, sorted" "(I_UP - I_DN) / mean (%)" [list 0.5 [expr {$count + 0.5}]] [list -$limit $limit] 0 \
+    [concat [list [list "tt" "#1f4e9c" $ranks $steps]] $band]
