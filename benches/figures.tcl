@@ -566,6 +566,13 @@ proc bench_model_blocks {folder} {
             }
             set settled [expr {$lag > 0 ? 1.0 - exp(-$long_time / $lag) : 1.0}]
             set knee [lmap row $knee {list [lindex $row 0] [expr {[lindex $row 1] / $settled}]}]
+
+            # With OUT at the set point the two runs are the same pulse, so the knee charge
+            # is zero there by its definition. A set point beyond the levels closes the table.
+            set first_out [lindex $knee 0 0]
+            set last_out [lindex $knee end 0]
+            if {$setpoint > $last_out} { lappend knee [list $setpoint 0.0] }
+            if {$setpoint < $first_out} { set knee [linsert $knee 0 [list $setpoint 0.0]] }
             dict set lags $mode $side $lag
             dict set knees $mode $side $knee
         }
@@ -605,7 +612,7 @@ proc bench_model_blocks {folder} {
         }
     }
     foreach side {up dn} number {0 1} {
-        lappend lines "knee $number $levels"
+        lappend lines "knee $number [llength [dict get $knees 0 $side]]"
         foreach row0 [dict get $knees 0 $side] row1 [dict get $knees 1 $side] {
             lappend lines [format "%.6f %.6e %.6e" [lindex $row0 0] [lindex $row0 1] [lindex $row1 1]]
         }
