@@ -13,6 +13,56 @@ benches at reltol 1e-6, and "the tree" is that circuit with no probe patch, on t
 schematic core. The entries of the quiet-steering core come first; those of the first
 circuit follow them as they were written then.
 
+Real-number model against the transistors
+-----------------------------------------
+
+The model (models/opatrak.sv) integrates each side's current against OUT over its
+delayed pulse on its own copy of the loop filter, and adds each pulse's switching charge.
+The model bench (benches/model.tcl) takes its parameters from runs of the pump's blocks
+at the run's corner and compares its charge per cycle with one transistor run of trains
+at phase errors from -2 ns to 2 ns, on 300 ps pulses. It took five attempts to bring the
+largest difference within the 5 fC of the specification. The figures below are the
+model bench at the named corner and output position, on the extracted core; attempts 2
+to 5 were compared on the transistor trains of the first run of attempt 2, which are the
+same deck and circuit.
+
+1. Pulses of one side alone, with OUT held at the set point, each 10 ns after the last
+   (commit 931f833 before its fix). tt, vpos 0.5 read 22.72 fC. A side's first pulse
+   after a long idle time takes back 15 to 20 fC more at turn-on than one that follows a
+   pulse 10 ns earlier: UP delivered 14.0 fC in a first 300 ps pulse and 30.7 fC in a
+   later one (tt, OUT held). The off path's cascode source sags for longer than a cycle.
+   Fix: each side's measured pulses follow a pulse of their own side a slot earlier, as
+   in a 100 MHz train. tt, vpos 0.5 then read 1.21 fC, but the ends of the range missed:
+   10.05 fC at ff_hot, vpos 0 (-2 ns), 8.50 fC at ff_hot, vpos 1 (+2 ns), 5.78 and
+   6.02 fC at ss_cold.
+2. The misses are at the range ends, where four cycles of one sign take OUT to 0.32 V.
+   There the conducting cascode leaves saturation and the units' joined drain follows
+   OUT down (0.293 V to 0.238 V with OUT held at 0.3 V, ff_hot), taking about 25 fC
+   from OUT that it gives back to IDLE after turn-off (0.5 ns, 1 ns and 2 ns pulses with
+   IDLE at the set point lost 20.9, 24.6 and 26.2 fC against the same pulses with IDLE
+   at OUT's level). The model got a knee charge, taken at OUT's voltage at turn-off
+   from 1 ns pulses with OUT held at ten levels near each rail. A first table read the
+   charge of OUT's own step into each level as knee charge; taken instead as the
+   difference of two runs, IDLE at the set point and IDLE at OUT's level, the step
+   cancels. The correction overshot: +6.35 fC at ff_hot, vpos 0 and -5.99 fC at vpos 1.
+3. A time constant for the joined drain to follow OUT, from 0.5 ns and 1 ns pulses at
+   one level (260 ps at ff_hot, 90 ps at ss_cold, none on the UP side) changed the
+   figures by less than 1 fC: 6.95 and 6.50 fC.
+4. The model's OUT fell about 30 mV further than the transistors' in those trains. The
+   pump's own capacitance on OUT, 350 to 400 fF (cascode drains, wiring, the amplifiers'
+   gates), was missing from the model's filter. It is now taken from the holding
+   source's charge at OUT's steps in the same run and added to the shunt capacitance.
+   The range ends then read 2.22 fC (ff_hot, vpos 0) and 5.28 fC (ss_cold, vpos 0), and
+   every small phase error at ff_hot, vpos 0 read about -3 fC.
+5. The UP side's knee table started at VDD - 0.6 V, where it read -3.9 fC at ff_hot,
+   and that value held for every UP pulse at vpos 0. With OUT at the set point the two
+   runs are the same pulse, so the knee charge is zero there by its definition, and the
+   table now closes at the set point. Every corner and output position then read within
+   4.15 fC (ss_cold, vpos 1, +2 ns).
+
+The model is a charge model, and the current over a pulse is only as good as that: the
+spikes at the edges are lumped into a 100 ps pulse after turn-off.
+
 Function bench in trains
 ------------------------
 

@@ -235,3 +235,22 @@ foreach {name level} [list "mean + sigma" [expr {$mean + $sigma}] "mean - sigma"
 plot $output/mismatch_samples.png [format "UP/DN current error of %d mismatch samples at tt, sigma %.2f %%" $count $sigma] \
     "sample, sorted" "(I_UP - I_DN) / mean (%)" [list 0.5 [expr {$count + 0.5}]] [list -$limit $limit] 0 \
     [concat [list [list "tt" "#1f4e9c" $ranks $steps]] $band]
+
+# CHARGE AGAINST PHASE ERROR
+# Charge per cycle of each train, transistors (solid) and the model (dashed), OUT at VDD/2,
+# at the three corners (model bench), and the model's error at every output position
+set charge_series {}
+set error_series {}
+foreach {corner colour} $colours {
+    set rows [lsort -real -index 0 [model_charges $run/model/${corner}_vpos_0.5]]
+    set phases [lmap row $rows {expr {1e9 * [lindex $row 0]}}]
+    lappend charge_series [list "$corner transistors" $colour $phases [lmap row $rows {expr {1e15 * [lindex $row 1]}}]]
+    lappend charge_series [list "$corner model" $colour $phases [lmap row $rows {expr {1e15 * [lindex $row 2]}}] dashed]
+    foreach vpos {0 0.5 1} {
+        set rows [lsort -real -index 0 [model_charges $run/model/${corner}_vpos_$vpos]]
+        lappend error_series [list "$corner vpos $vpos" $colour [lmap row $rows {expr {1e9 * [lindex $row 0]}}] \
+            [lmap row $rows {expr {1e15 * ([lindex $row 2] - [lindex $row 1])}}] [expr {$vpos == 0.5 ? "dashed" : "solid"}]]
+    }
+}
+plot $output/model_charge.png "Charge per cycle against phase error, OUT at VDD/2" "phase error (ns)" "charge per cycle (fC)" {-2 2} {-220 220} 0 $charge_series
+plot $output/model_error.png "Model less transistors, every corner and output position" "phase error (ns)" "error (fC)" {-2 2} {-6 6} 0 $error_series
