@@ -5,13 +5,16 @@ Opatrak is a 100 uA charge pump for the clock PLL of a processor, in SKY130, wit
 tracking: a quarter-scale replica of one UP and one DN unit has its drain servoed to the
 output, and the servo sets the UP gate, so UP and DN stay matched over the output range.
 Each side's four units are steered in two groups, each through a switch pair below two
-cascodes, so the steering nodes hold still while the output moves.
+cascodes, so the steering nodes hold still while the output moves. SEL high holds the
+second group of each side on the idle drain, which gives a second current of 50 uA.
 
 The core (sources, switches, cascodes, bootstrap capacitors and replica) is drawn, and
 every figure below simulates its extraction, with the other blocks as schematics that
-carry junction areas and estimated wire loads. The characteristics table is written by
-``tclsh doc/results.tcl`` from the run that it names, and the plots are drawn by
-``tclsh doc/plots.tcl`` from the bench tables of the same run.
+carry junction areas and estimated wire loads. The tables marked as written by
+``tclsh doc/results.tcl`` come from the run that they name, and the plots are drawn by
+``tclsh doc/plots.tcl`` from the bench tables of the same run. A real-number
+SystemVerilog model (models/opatrak.sv) gives the charge per cycle for longer
+simulations; its parameters come from block simulations at each corner.
 
 Pins
 ----
@@ -24,17 +27,24 @@ VSS    supply     ground
 IREF   input      20 uA reference current into the pin, from VDD
 UP     input      UP request from the phase detector, CMOS level, active high
 DN     input      DN request from the phase detector, CMOS level, active high
+SEL    input      static CMOS level: low for 100 uA, high for 50 uA
 OUT    output     to the loop filter; 0.5 V to VDD - 0.5 V
 =====  =========  ==========================================================
 
 Operating conditions
 --------------------
 
-Supply 1.62 V to 1.98 V, temperature -40 C to 125 C. The benches drive UP and DN with
-100 ps edges through 1 kohm, feed the reference from a source with 10 Mohm beside it, and
-load OUT with 10 pF in series with 5 kohm, shunted by 1 pF. The pump serves phase-detector
-pulses down to 300 ps wide (the narrow-pulse rows below). Pulses narrower than that were
-not simulated.
+Supply 1.62 V to 1.98 V, temperature -40 C to 125 C, OUT from 0.5 V to VDD - 0.5 V. The
+benches drive UP, DN and SEL with 100 ps edges through 1 kohm, feed the reference from a
+source with 10 Mohm beside it, and load OUT with 10 pF in series with 5 kohm, shunted by
+1 pF.
+
+The pump serves phase-detector pulses down to 300 ps wide, so a phase detector's reset
+path must hold both outputs high for at least 300 ps. That width is what the
+narrow-pulse rows run at every corner and output position (net charge of equal pulses,
+and the gain for 100 ps of phase error). Each side's output current starts about 200 to
+290 ps after its pin rises (delay table below), so a narrower pulse delivers much less
+than its width times the current. Pulses narrower than 300 ps were not run.
 
 Characteristics
 ---------------
@@ -188,9 +198,9 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
 
 .. results end
 
-The noise figure is an estimate from .noise with the pump held static, both sources on:
-ngspice has no periodic noise analysis. The model agreement row waits for the real-number
-model, which is not built yet.
+The rows with sel=1 in their place are the second current, run with SEL high. The noise
+figure is an estimate from .noise with the pump held static, both sources on, since
+ngspice has no periodic noise analysis.
 
 .. corners: written by doc/results.tcl
 
@@ -331,6 +341,48 @@ At the crossings of the ranges (fast and hot at 1.62 V, slow and hot, slow and c
 1.98 V, and passives against the transistors' corner) the figures are in the design
 notes, misses included.
 
+Noise
+-----
+
+The DN units dominate the output noise: their eight fingers (W 10 um, L 5 um) give
+2.0 pA/rtHz each at 1 MHz, most of it channel thermal noise. The two 100 kohm filter
+resistors (R_UP in the filter, R_BN in the bias) follow at 1.3 pA/rtHz each, then the
+UP units.
+
+.. noise: written by doc/results.tcl
+.. noise end
+
+This is a static .noise analysis with the switches held on. ngspice has no periodic
+noise analysis, so noise that the pulsed pump folds down from the switching frequency and
+its harmonics is not included, and only the typical corner was run.
+
+Model
+-----
+
+models/opatrak.sv is one real-number SystemVerilog module. Each side's current is a
+function of OUT, taken with the UP gate held where the replica servo set it, since the
+27 kHz filter holds UPG over a train. A pulse's current starts the side's turn-on delay
+after its input rises and stops its turn-off delay after the input falls. At turn-off
+the model adds the pulse's switching charge (against its width, from 300 ps to 3 ns)
+and the charge that the units' joined drain took from OUT while it followed OUT into the
+knee near the rail. The module also gives the pump's own capacitance on OUT, which its
+testbench (models/opatrak_tb.sv) adds to the loop filter's shunt. SEL selects the
+second set of parameters. The model's outputs go unknown (X, or NaN current) for an
+unknown input, and its testbench stops on any unknown output and on a missing or garbled
+parameter file.
+
+The model bench (benches/model.tcl) characterises the pump at each corner from block
+simulations: fixed-gate sweeps of the bias, core and driver, one-side pulses of five
+widths with OUT held at the set point, and 1 ns pulses with OUT held at ten levels near
+each rail. It then runs the model in Icarus and one transistor run of the same trains
+(four 100 MHz cycles of one phase error with 300 ps reset pulses, each followed by 40 ns
+without pulses), and compares the charge per cycle at phase errors of 0, +-0.1, +-0.3,
++-1 and +-2 ns. The model_agreement row above holds the largest difference at every
+corner and output position to 5 fC.
+
+.. model: written by doc/results.tcl
+.. model end
+
 Plots
 -----
 
@@ -356,6 +408,28 @@ Plots
    (UP leads by 1 ns) and of the lagging one (DN leads by 1 ns), at tt, OUT at VDD/2
    (function bench). The spikes at the edges are the switches' own charge; part of the
    first nanosecond's current charges OUT's own capacitance and returns in the tail.
+
+.. figure:: plots/model_charge.png
+
+   Charge per cycle against phase error, OUT at VDD/2, at the three corners: the
+   transistors (solid) and the model (dashed), trains of four cycles with 300 ps reset
+   pulses (model bench).
+
+.. figure:: plots/model_error.png
+
+   The model's charge per cycle less the transistors', at every corner and output
+   position (model bench). The specification holds it within 5 fC.
+
+.. figure:: plots/noise_spectrum.png
+
+   Output noise current with both sources on, OUT held at VDD/2, at tt (noise bench).
+   Below about 300 kHz the thermal noise of R_UP and the transistors' flicker noise
+   raise it.
+
+.. figure:: plots/mismatch_samples.png
+
+   (I_UP - I_DN) over their mean at VDD/2 for the 50 fixed-seed mismatch samples at tt,
+   sorted, with the mean plus and minus one sigma (ratio bench).
 
 .. figure:: plots/core_layout.png
 
@@ -406,8 +480,40 @@ opatrak_driver
    within 20 ps at tt, ss_cold and ff_hot (19.4 ps at ss_cold, the narrowest margin),
    though not at two crossings of the ranges with OUT at 0.5 V (design notes).
 
-Not built yet
--------------
+Integration
+-----------
 
-The real-number model and its agreement row, its planted fault, and the selectable
-second current. They stand in signoff/pending.
+- Loop filter. The benches load OUT with 10 pF in series with 5 kohm, shunted by 1 pF.
+  The pump itself puts 350 to 400 fF on OUT (model table), which adds to the shunt
+  capacitor. Four 100 MHz cycles of 2 ns of phase error take OUT about 180 mV past its
+  set point at the range ends; the currents hold within the headroom row down to 0.4 V
+  and up to VDD - 0.4 V, and the model covers what they do beyond.
+- Reference. IREF must sink 20 uA from the pin into an outside reference. The benches
+  feed it from an ideal current source from VDD with 10 Mohm beside it. The pump's
+  current scales with the reference, with no trim.
+- SEL. SEL is static and takes effect at once, whatever UP and DN are doing. It moves
+  only the second group of each side, so the replica, the bias and the power stay as
+  they are. The sel_change row holds the charge error of the cycle in which SEL changes.
+- Start-up. From a discharged loop filter with UP held, the bias, the replica servo and
+  the idle buffer settle within the start-up rows (under 26 us from the supply at 90 %).
+  The UP gate is clamped near VDIO, so that UP is not held off while OUT is near 0 V;
+  the start-up bench starts from that state.
+- Logic. The pump has no synthesised logic. The switch driver and its SEL gating are
+  transistor cells, designed and verified as analog blocks, so no logic bench,
+  OpenROAD flow or logic fault applies.
+
+Not verified
+------------
+
+- Noise in the pulsed pump: the noise figures are a static .noise estimate at tt only.
+- Phase-detector pulses narrower than 300 ps.
+- Mismatch other than at tt, VDD/2, with 50 fixed-seed samples (the mismatch_sigma row);
+  the drawn core's mismatch follows the schematic's device sizes, since extraction is of
+  capacitance only.
+- Blocks other than the core are schematics with estimated wire loads; they are not
+  drawn.
+- The crossings of the ranges are run outside CI and recorded in the design notes, with
+  their misses (narrow_gain at ff_hot and 1.62 V, turnoff_skew at ss_hot and at ff_hot
+  with capacitors high, OUT at 0.5 V).
+- The model's current within a pulse: it is a charge model, and lumps each pulse's
+  switching charge into 100 ps after turn-off. It was compared with SEL low only.

@@ -126,6 +126,74 @@ proc delay_table {} {
     return "$text$rule\n"
 }
 
+# The noise bench's figures by block at 1 MHz, tt, and its five largest devices
+set noise_folder $root/build/signoff/opatrak/spec/noise/tt
+foreach line [split [read_file $noise_folder/post.log] \n] {
+    if {[regexp {^(\w+)_pa = (\S+)} $line -> block value]} { set noise($block) $value }
+}
+foreach block {core bias filter amp buffer driver bench sum} {
+    if {![info exists noise($block)]} { fail "$noise_folder/post.log has no ${block}_pa" }
+}
+set noise_devices {}
+foreach line [lrange [split [string trim [read_file $noise_folder/noise_devices.dat]] \n] 1 5] {
+    if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} { fail "noise_devices.dat: cannot read '$line'" }
+    lappend noise_devices $line
+}
+
+proc noise_table {} {
+    upvar noise noise noise_devices noise_devices
+    set rule "==============================  =========="
+    set text "$rule\nblock                           pA/rtHz\n$rule\n"
+    foreach block {core bias filter amp buffer driver bench sum} name {
+        opatrak_core opatrak_bias opatrak_filter opatrak_replica_amp opatrak_buffer opatrak_driver
+        "the testbench's resistors" "all devices"
+    } {
+        append text "[format %-30s $name]  [format %.3g $noise($block)]\n"
+    }
+    append text "$rule\n\nThe five largest devices:\n\n"
+    set rule "==================================================  ========  =========="
+    append text "$rule\ndevice                                              block     pA/rtHz\n$rule\n"
+    foreach device $noise_devices {
+        lassign $device name block density
+        regsub {^m\.xdut\.xpump\.} $name {} name
+        regsub {^r\.xdut\.xpump\.} $name {} name
+        regsub {\.msky130.*$} $name {} name
+        append text "[format %-50s $name]  [format %-8s $block]  [format %.3g [expr {1e12 * sqrt($density)}]]\n"
+    }
+    return "$text$rule\n"
+}
+
+# The model bench's characterisation at each corner, OUT at VDD/2, from its log
+set model_keys {up_current_ua dn_current_ua up_delay_on_ps up_delay_off_ps dn_delay_on_ps dn_delay_off_ps
+    up_switching_fc dn_switching_fc output_ff up_current_half_ua dn_current_half_ua}
+foreach corner $corners {
+    set log $root/build/signoff/opatrak/spec/model/${corner}_vpos_0.5/command.log
+    foreach line [split [read_file $log] \n] {
+        if {[regexp {^(\w+) = (\S+)} $line -> key value]} { set model($corner,$key) $value }
+    }
+    foreach key $model_keys {
+        if {![info exists model($corner,$key)]} { fail "$log has no $key" }
+    }
+}
+
+proc model_table {} {
+    upvar corners corners model model
+    set rule "===================================================  ========  ========  ========"
+    set text "$rule\nparameter, OUT at VDD/2                              tt        ss_cold   ff_hot\n$rule\n"
+    foreach key {up_current_ua dn_current_ua up_current_half_ua dn_current_half_ua up_delay_on_ps up_delay_off_ps
+            dn_delay_on_ps dn_delay_off_ps up_switching_fc dn_switching_fc output_ff} name {
+        "UP current, uA" "DN current, uA" "UP current, SEL high, uA" "DN current, SEL high, uA"
+        "UP turn-on delay, ps" "UP turn-off delay, ps" "DN turn-on delay, ps" "DN turn-off delay, ps"
+        "UP switching charge of a 300 ps pulse, fC" "DN switching charge of a 300 ps pulse, fC"
+        "capacitance on OUT, fF"
+    } {
+        set cells [list [format %-51s $name]]
+        foreach corner $corners { lappend cells [format %-8s [format %.4g $model($corner,$key)]] }
+        append text "[join $cells {  }]\n"
+    }
+    return "$text$rule\n"
+}
+
 proc figure_text {value} { return [format %.4g $value] }
 
 proc corner_table {} {
@@ -217,5 +285,13 @@ replace_section $root/doc/datasheet.rst ".. delays: written by doc/results.tcl" 
     "\nPin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing\
 to its side's current at half its level, and the turn-off skew, UP's current crossing less\
 DN's in time (charge bench of the same run):\n\n[delay_table]\n"
+
+replace_section $root/doc/datasheet.rst ".. noise: written by doc/results.tcl" ".. noise end" \
+    "\nOutput noise current at 1 MHz by block, both sources on, OUT held at VDD/2, tt: the root\
+of the sum of each block's devices' squared densities from the noise bench's .noise run\
+of the same run:\n\n[noise_table]\n"
+replace_section $root/doc/datasheet.rst ".. model: written by doc/results.tcl" ".. model end" \
+    "\nThe model's parameters as the model bench of the same run characterised them (each\
+side's current with OUT at VDD/2 and its delays are those of 1 ns pulses or more):\n\n[model_table]\n"
 
 puts "results: README.md and doc/datasheet.rst written from the runs of [join $configurations { and }]"

@@ -15,6 +15,7 @@ matched as OUT moves over 0.5 V to VDD - 0.5 V. A unity-gain buffer holds IDLE a
 the steered-away current sees the same voltage as the output. It runs from 1.62 V to
 1.98 V and from -40 C to 125 C, with a 20 uA reference and no trim.
 
+SEL high holds the second group of each side on IDLE, for a second current of 50 uA.
 Each group's two units share one drain node, which a triode switch pair steers to one of
 two cascodes, on OUT or on IDLE. The conducting cascode holds that node still whatever OUT
 does, and a small MIM capacitor from each cascode's source to the other path's switch gate
@@ -51,7 +52,9 @@ its path turns on.
 ```
 
 The cells are hand-written SPICE subcircuits in `cells/`, one block a file, with the
-reason for each size beside the device. `opatrak` is the top; `opatrak_open` is the same
+reason for each size beside the device. The pump has no synthesised logic: the switch
+driver and its SEL gating are transistor cells, designed and verified as analog blocks,
+so no logic bench, OpenROAD flow or logic fault applies. `opatrak` is the top; `opatrak_open` is the same
 circuit with its probe points brought out: each side's output drains (OUTU, OUTD), and the
 two feedback paths as pin pairs for the loop-gain probes. The core is drawn by
 `layout/opatrak_core.tcl` in Magic from the kit's device generators, and every row
@@ -94,6 +97,17 @@ The noise figure is an estimate from .noise with the pump held static, since ngs
 no periodic noise analysis. The datasheet ("Opatrak datasheet") and the design notes and
 review are in doc/.
 
+## Model
+
+`models/opatrak.sv` is a real-number SystemVerilog model of the pump: each side's current
+against OUT over its delayed pulse, each pulse's switching charge, the charge that the
+units' joined drains take near the rails, and the pump's own capacitance on OUT, for both
+currents. Its testbench, `models/opatrak_tb.sv`, runs it on the loop filter in Icarus.
+The model bench (`benches/model.tcl`, a command bench of signoff) characterises the blocks
+at each corner through the netlists that signoff gives it, writes the model's parameter
+file, and compares the model's charge per cycle with one transistor run of the same
+trains; the model_agreement row holds the difference to 5 fC.
+
 ## Commands
 
     make          # the core's layout, then the function bench at tt: the pump doing its job
@@ -106,7 +120,7 @@ One bench at one corner, as used while designing (after `make layout`):
     signoff sim signoff/opatrak.toml BENCH --corner C --at vpos=V
 
 with BENCH one of dc, ratio, charge, narrow, noise, loop, buffer, startup, function,
-narrow_function, C one of tt, ss_cold, ff_hot, and V one of 0, 0.5, 1 (OUT at 0.5 V, VDD/2,
+narrow_function, model, C one of tt, ss_cold, ff_hot, and V one of 0, 0.5, 1 (OUT at 0.5 V, VDD/2,
 VDD - 0.5 V). The probes that the design notes cite are in benches/probes and
 signoff/probes. CI runs `.ci/run`, which checks its tools and calls `make check`; after a
 run, `tclsh doc/results.tcl "RUN"` writes the tables above and the datasheet's from its
@@ -115,7 +129,8 @@ reports.
 ## Tools
 
 The project needs `signoff`, the project's sign-off command, with ngspice 45 or newer,
-Magic, the SKY130 kit under `$PDK_ROOT`, Tcl with tcllib and GNU make. ImageMagick is
+Magic, Icarus Verilog (iverilog and vvp, for the model), the SKY130 kit under `$PDK_ROOT`,
+Tcl with tcllib and GNU make. ImageMagick is
 needed only to redraw the datasheet's plots (`tclsh doc/plots.tcl RUN_FOLDER`), and
 KLayout's Python module only for the picture of the layout (`make render`). The last line
 of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
