@@ -395,7 +395,7 @@ proc bench_function {folder} {
 # pulses with OUT held near the side's rail its knee charge. Writes
 # model_params.txt in the folder, in the model's format.
 proc bench_model_blocks {folder} {
-    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count levels lag_level lag_width]
+    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count levels]
     dict with params {}
     if {![string is integer -strict $count] || $count < 2} { fail "model_blocks.par: count must be a whole number, 2 or more" }
     if {![string is integer -strict $levels] || $levels < 2} { fail "model_blocks.par: levels must be a whole number, 2 or more" }
@@ -445,8 +445,8 @@ proc bench_model_blocks {folder} {
     # slots of widths with OUT at the set point. Knees: slot 0 quiet, then for each side a
     # pulse that is not measured, two runs of levels slots of 1 ns pulses with OUT held
     # at each level from the side's own rail, IDLE at the set point in the first and at
-    # OUT's level in the second, and two 0.5 ns pulses at lag_level, the same way.
-    set side_slots [expr {3 + 2 * $levels}]
+    # OUT's level in the second.
+    set side_slots [expr {1 + 2 * $levels}]
     foreach mode {0 1} {
         set table [read_table $folder/pulses_sel$mode.dat up dn iup idn]
         set times [dict get $table scale]
@@ -512,60 +512,27 @@ proc bench_model_blocks {folder} {
             # turn-off. Both runs see the same steps of OUT, whose charge onto this side's
             # output drains cancels, and each is taken from 1 ns into its slot.
             set knee {}
-            for {set offset 0} {$offset <= $levels} {incr offset} {
-                if {$offset < $levels} {
-                    set out [lindex $knee_levels $offset]
-                    set width 1e-9
-                    set slots [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]]
-                } else {
-                    set out $lag_level
-                    set width $lag_width
-                    set slots [list [expr {$knee_first + 2 * $levels}] [expr {$knee_first + 2 * $levels + 1}]]
-                }
+            for {set offset 0} {$offset < $levels} {incr offset} {
+                set out [lindex $knee_levels $offset]
                 if {$side eq "up"} { set out [expr {$vdd - $out}] }
                 set current [interpolate $voltages [dict get $tables $mode $side] $out]
                 if {$current <= 0} { fail "mode $mode: no $side current with OUT at $out V" }
                 set charges {}
                 set knee_pins [dict get $knee_table $pin_name]
                 set knee_currents [dict get $knee_table $current_name]
-                foreach index $slots {
+                foreach index [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]] {
                     set begin [expr {$index * $slot}]
                     set pulses [switching $side $knee_times $knee_pins $knee_currents [expr {$vdd / 2}] [expr {$current / 2}] $begin [expr {$begin + $slot}]]
                     if {[llength $pulses] != 1} { fail "mode $mode: [llength $pulses] $side pulses in the slot from $begin s, not one" }
                     lassign [lindex $pulses 0] rise fall
-                    if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - $width) > 50e-12} {
+                    if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - 1e-9) > 50e-12} {
                         fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
                     }
                     lappend charges [integrate $knee_times $knee_currents [expr {$begin + 1e-9}] [expr {$begin + $slot}]]
                 }
-                set charge [expr {[lindex $charges 0] - [lindex $charges 1]}]
-                if {$offset < $levels} { lappend knee [list $out $charge] } else { set short_knee $charge }
+                lappend knee [list $out [expr {[lindex $charges 0] - [lindex $charges 1]}]]
             }
-
-            # The joined drain follows OUT with a time constant lag, so a pulse on for t
-            # gives back K (1 - exp(-t / lag)): lag from the two widths at one level, and
-            # the table scaled to its settled value K
             set knee [lsort -real -index 0 $knee]
-            set lag_out [expr {$side eq "up" ? $vdd - $lag_level : $lag_level}]
-            set long_knee [interpolate [lmap row $knee {lindex $row 0}] [lmap row $knee {lindex $row 1}] $lag_out]
-            set long_time [expr {1e-9 + $delay_off - $delay_on}]
-            set short_time [expr {$lag_width + $delay_off - $delay_on}]
-            if {$short_time <= 0 || abs($long_knee) < 1e-16} { fail "mode $mode: no $side knee charge to take the lag from" }
-            set ratio [expr {$short_knee / $long_knee}]
-            if {$ratio >= 1.0} {
-                set lag 0.0
-            } elseif {$ratio <= $short_time / $long_time} {
-                fail "mode $mode: the $side knee charge of the short pulse is too small for a lag ($ratio)"
-            } else {
-                set low 1e-15
-                set high 1e-6
-                for {set step 0} {$step < 100} {incr step} {
-                    set lag [expr {sqrt($low * $high)}]
-                    if {(1 - exp(-$short_time / $lag)) / (1 - exp(-$long_time / $lag)) > $ratio} { set low $lag } else { set high $lag }
-                }
-            }
-            set settled [expr {$lag > 0 ? 1.0 - exp(-$long_time / $lag) : 1.0}]
-            set knee [lmap row $knee {list [lindex $row 0] [expr {[lindex $row 1] / $settled}]}]
 
             # With OUT at the set point the two runs are the same pulse, so the knee charge
             # is zero there by its definition. A set point beyond the levels closes the table.
@@ -573,7 +540,6 @@ proc bench_model_blocks {folder} {
             set last_out [lindex $knee end 0]
             if {$setpoint > $last_out} { lappend knee [list $setpoint 0.0] }
             if {$setpoint < $first_out} { set knee [linsert $knee 0 [list $setpoint 0.0]] }
-            dict set lags $mode $side $lag
             dict set knees $mode $side $knee
         }
     }
@@ -605,12 +571,6 @@ proc bench_model_blocks {folder} {
     set capacitance [expr {([dict get $capacitances 0] + [dict get $capacitances 1]) / 2}]
     if {$capacitance <= 0} { fail "the output capacitance is not positive: $capacitance F" }
     lappend lines [format "output %.6e" $capacitance]
-    lappend lines "lags 4"
-    foreach mode {0 1} {
-        foreach side {up dn} number {0 1} {
-            lappend lines [format "%d %d %.3f" $mode $number [expr {1e12 * [dict get $lags $mode $side]}]]
-        }
-    }
     foreach side {up dn} number {0 1} {
         lappend lines "knee $number [llength [dict get $knees 0 $side]]"
         foreach row0 [dict get $knees 0 $side] row1 [dict get $knees 1 $side] {
@@ -631,7 +591,6 @@ proc bench_model_blocks {folder} {
             figure ${side}_switching${suffix}_fc [expr {1e15 * [lindex [dict get $switched $mode $side] 0]}]
             set edge [expr {$side eq "up" ? [lindex [dict get $knees $mode $side] end 1] : [lindex [dict get $knees $mode $side] 0 1]}]
             figure ${side}_knee${suffix}_fc [expr {1e15 * $edge}]
-            figure ${side}_lag${suffix}_ps [expr {1e12 * [dict get $lags $mode $side]}]
         }
     }
 }

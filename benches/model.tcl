@@ -176,13 +176,10 @@ if {![regexp -line {^replica\s*=\s*(\S+)} $log -> replica] || abs($replica - $se
 # here IDLE is held by a source and the buffer's output is left open. For each side, a
 # 1 ns pulse that is not measured, then two runs of 1 ns pulses, one a slot, with OUT
 # stepped at each slot's start to each level from the side's rail: IDLE stays at the set
-# point in the first run and follows OUT in the second. Two 0.5 ns pulses at one level,
-# the same way, give the time in which the joined drain follows OUT.
+# point in the first run and follows OUT in the second.
 set levels {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.6}
 set level_count [llength $levels]
-set lag_level 0.25
-set lag_width 0.5e-9
-set side_slots [expr {3 + 2 * $level_count}]
+set side_slots [expr {1 + 2 * $level_count}]
 set up_edges {}
 set dn_edges {}
 set hold [list 0 $setpoint]
@@ -190,16 +187,14 @@ set idle [list 0 $setpoint]
 foreach side {up dn} first [list 1 [expr {1 + $side_slots}]] {
     set rise [expr {$first * $slot + $lead}]
     lappend ${side}_edges $rise [expr {$rise + 1e-9}]
-    for {set index 0} {$index < 2 * $level_count + 2} {incr index} {
+    for {set index 0} {$index < 2 * $level_count} {incr index} {
         set begin [expr {($first + 1 + $index) * $slot}]
         set rise [expr {$begin + $lead}]
-        set lagging [expr {$index >= 2 * $level_count}]
-        lappend ${side}_edges $rise [expr {$rise + ($lagging ? $lag_width : 1e-9)}]
-        set level [expr {$lagging ? $lag_level : [lindex $levels [expr {$index % $level_count}]]}]
+        lappend ${side}_edges $rise [expr {$rise + 1e-9}]
+        set level [lindex $levels [expr {$index % $level_count}]]
         if {$side eq "up"} { set level [expr {$vdd - $level}] }
         lappend hold $begin [lindex $hold end] [expr {$begin + 100e-12}] $level
-        set following [expr {$lagging ? $index == 2 * $level_count + 1 : $index >= $level_count}]
-        lappend idle $begin [lindex $idle end] [expr {$begin + 100e-12}] [expr {$following ? $level : $setpoint}]
+        lappend idle $begin [lindex $idle end] [expr {$begin + 100e-12}] [expr {$index >= $level_count ? $level : $setpoint}]
     }
     set begin [expr {($first + $side_slots) * $slot}]
     lappend hold $begin [lindex $hold end] [expr {$begin + 100e-12}] $setpoint
@@ -276,7 +271,6 @@ set wr_vecnames
 set lines [list "vdd = $vdd" "setpoint = $setpoint" "slot = $slot" "lead = $lead" "count = $count" "levels = $level_count"]
 for {set index 0} {$index < $count} {incr index} { lappend lines "width_[expr {$index + 1}] = [lindex $widths $index]" }
 for {set index 0} {$index < $level_count} {incr index} { lappend lines "level_[expr {$index + 1}] = [lindex $levels $index]" }
-lappend lines "lag_level = $lag_level" "lag_width = $lag_width"
 write_file model_blocks.par [join $lines \n]
 if {[catch {exec tclsh [file join $root benches figures.tcl] model_blocks $folder} printed]} { fail "model_blocks: $printed" }
 puts $printed

@@ -30,7 +30,6 @@ module opatrak #(
     int  width_count;
     real table_width [MAX_WIDTHS];
     real table_charge [2][2][MAX_WIDTHS];
-    real lag [2][2];  // ps
     real capacitance;
     int  knee_count [2];
     real knee_v [2][MAX_POINTS];
@@ -58,8 +57,8 @@ module opatrak #(
         return table_charge[mode][side][index] + fraction * (table_charge[mode][side][index + 1] - table_charge[mode][side][index]);
     endfunction
 
-    // Settled charge that the units' joined drain takes from OUT while it follows OUT into
-    // the knee, and gives back to IDLE after turn-off
+    // Charge that the units' joined drain takes from OUT while it follows OUT into the
+    // knee, and gives back to IDLE after turn-off, for a pulse that ends with OUT at v
     function real knee(input int mode, input int side, input real v);
         int index, count;
         real fraction;
@@ -78,7 +77,6 @@ module opatrak #(
     //   delays 4        then 4 lines: mode side on_ps off_ps
     //   widths M        then M lines: width_ps q_up_sel0 q_dn_sel0 q_up_sel1 q_dn_sel1 (C)
     //   output C        the capacitance on OUT (F)
-    //   lags 4          then 4 lines: mode side lag_ps
     //   knee 0 K        then K lines: v q_sel0 q_sel1 (UP; V, C), and knee 1 K for DN
     // Any other content, a short file or a value that is not a number stops the run.
     task fatal_file(input reg [8*256:1] path, input reg [8*64:1] what);
@@ -131,16 +129,6 @@ module opatrak #(
         if ($fscanf(file, " output %f", value) != 1 || value < 0.0 || value > 1e-9) fatal_file(path, "expected 'output' and a capacitance");
         capacitance = value;
 
-        if ($fscanf(file, " lags %d", count) != 1 || count != 4) fatal_file(path, "expected 'lags 4'");
-        for (row = 0; row < 4; row++) begin
-            read_real(file, path, value);
-            mode = int'(value);
-            read_real(file, path, value);
-            side = int'(value);
-            if (mode < 0 || mode > 1 || side < 0 || side > 1) fatal_file(path, "bad mode or side in lags");
-            read_real(file, path, lag[mode][side]);
-            if (lag[mode][side] < 0.0) fatal_file(path, "negative lag");
-        end
 
         for (side = 0; side < 2; side++) begin
             if ($fscanf(file, " knee %d %d", mode, count) != 2 || mode != side || count < 2 || count > MAX_POINTS)
@@ -176,23 +164,6 @@ module opatrak #(
         return value !== 1'b0 && value !== 1'b1;
     endfunction
 
-    // JOINED DRAINS
-    // While a side conducts, its knee charge q follows knee(v_out) with the side's lag,
-    // dq/dt = (knee(v_out) - q) / lag, from zero at turn-on. It is added at turn-off.
-    real up_node, dn_node;  // C
-    real node_time_ps;
-
-    function real follow(input real value, input real target, input real lag_ps, input real step_ps);
-        if (lag_ps <= 0.0) return target;
-        return target + (value - target) * $exp(-step_ps / lag_ps);
-    endfunction
-
-    initial begin
-        up_node = 0.0;
-        dn_node = 0.0;
-        node_time_ps = 0.0;
-    end
-
     // STEERING
     // Each side's current starts delay_on after its input rises and stops delay_off after it
     // falls, when the pulse's switching charge and its knee charge at that OUT are added.
@@ -223,7 +194,7 @@ module opatrak #(
             fork
                 begin
                     #(delay_off[mode][0]);
-                    up_switching = (up_charge + up_node) / (SWITCHING_SPREAD_PS * 1e-12);
+                    up_switching = (up_charge + knee(mode, 0, v_out)) / (SWITCHING_SPREAD_PS * 1e-12);
                     #(SWITCHING_SPREAD_PS);
                     up_switching = 0.0;
                 end
@@ -243,23 +214,12 @@ module opatrak #(
             fork
                 begin
                     #(delay_off[mode][1]);
-                    dn_switching = (dn_charge + dn_node) / (SWITCHING_SPREAD_PS * 1e-12);
+                    dn_switching = (dn_charge + knee(mode, 1, v_out)) / (SWITCHING_SPREAD_PS * 1e-12);
                     #(SWITCHING_SPREAD_PS);
                     dn_switching = 0.0;
                 end
             join_none
         end
-    end
-
-    // Joined-drain charge while conducting
-    always @(v_out, up_on, dn_on, ready) begin
-        if (ready === 1'b1) begin
-            if (up_on === 1'b1) up_node = follow(up_node, knee(mode, 0, v_out), lag[mode][0], $realtime - node_time_ps);
-            else up_node = 0.0;
-            if (dn_on === 1'b1) dn_node = follow(dn_node, knee(mode, 1, v_out), lag[mode][1], $realtime - node_time_ps);
-            else dn_node = 0.0;
-        end
-        node_time_ps = $realtime;
     end
 
     // OUTPUT CURRENT

@@ -37,10 +37,7 @@ write_file [file join $cases model_garbled_result model_windows.txt] "0 9.7e-14\
 # current that rises by 1 uA a volt, through its level at the set point of 0.9 V. The
 # 1 ns pulses with OUT 0.2 V and 0.4 V from the side's rail add knee charges of -4 and
 # -0.5 fC (UP) and -5 and -1 fC (DN) to the triangle in the first run of levels, and
-# nothing in the second. The two 0.5 ns pulses at 0.2 V give the same with a lag of
-# 400 ps, so the settled knee charges are those over 1 - exp(-(1 ns + delay_off -
-# delay_on) / 400 ps): -4.410 fC (UP) and -5.527 fC (DN) in mode 0. OUT steps into each
-# level over 100 ps with 300 fF on it.
+# nothing in the second. OUT steps into each level over 100 ps with 300 fF on it.
 set vdd 1.8
 set slot 10e-9
 set lead 2e-9
@@ -68,8 +65,7 @@ proc blocks {name {drop_pulse 0}} {
     set folder [file join $::cases $name]
     set count [llength $widths]
     set level_count [llength $levels]
-    set lines [list "vdd = $vdd" "setpoint = 0.9" "slot = $slot" "lead = $lead" "count = $count" "levels = $level_count" \
-        "lag_level = 0.2" "lag_width = 0.5e-9"]
+    set lines [list "vdd = $vdd" "setpoint = 0.9" "slot = $slot" "lead = $lead" "count = $count" "levels = $level_count"]
     for {set index 0} {$index < $count} {incr index} { lappend lines "width_[expr {$index + 1}] = [lindex $widths $index]" }
     for {set index 0} {$index < $level_count} {incr index} { lappend lines "level_[expr {$index + 1}] = [lindex $levels $index]" }
     write_file $folder/model_blocks.par [join $lines \n]
@@ -85,13 +81,13 @@ proc blocks {name {drop_pulse 0}} {
     }
 
     # Pulses: slot 0 quiet, then for each side a pulse that is not measured and the
-    # widths. Knees: slot 0 quiet, then for each side a pulse that is not measured, two
-    # runs of levels and two 0.5 ns pulses. Each pulse is {rise width current extra}, and
+    # widths. Knees: slot 0 quiet, then for each side a pulse that is not measured and two
+    # runs of levels. Each pulse is {rise width current extra}, and
     # each slot has OUT's level.
     foreach mode {0 1} {
         foreach table {pulses knees} {
             set pulses {up {} dn {}}
-            set side_slots [expr {$table eq "pulses" ? 1 + $count : 3 + 2 * $level_count}]
+            set side_slots [expr {$table eq "pulses" ? 1 + $count : 1 + 2 * $level_count}]
             set stop [expr {(1 + 2 * $side_slots) * $slot + 1e-9}]
             set slot_levels {}
             for {set index 0} {$index * $slot <= $stop} {incr index} { lappend slot_levels 0.9 }
@@ -111,16 +107,6 @@ proc blocks {name {drop_pulse 0}} {
                     set extra [expr {$index < $level_count ? [lindex $extras $index] : 0.0}]
                     dict lappend pulses $side [list [expr {($first + 1 + $index) * $slot + $lead}] 1e-9 [side_current $mode $side $out] $extra]
                     lset slot_levels [expr {$first + 1 + $index}] $out
-                }
-                # 0.5 ns at 0.2 V from the rail, with the lag of 400 ps
-                set out [expr {$side eq "up" ? $vdd - 0.2 : 0.2}]
-                set long [expr {1e-9 + $delay_off - $delay_on}]
-                set short [expr {0.5e-9 + $delay_off - $delay_on}]
-                set extra [expr {[lindex $extras 0] * (1 - exp(-$short / 400e-12)) / (1 - exp(-$long / 400e-12))}]
-                foreach run {0 1} {
-                    set index [expr {$first + 1 + 2 * $level_count + $run}]
-                    dict lappend pulses $side [list [expr {$index * $slot + $lead}] 0.5e-9 [side_current $mode $side $out] [expr {$run ? 0.0 : $extra}]]
-                    lset slot_levels $index $out
                 }
             }
 
@@ -191,7 +177,7 @@ proc testbench_params {path {garble ""}} {
     set lines [list "points 3"]
     foreach v {0.1 0.9 1.7} { lappend lines "$v 100e-6 50e-6 50e-6 25e-6" }
     lappend lines "delays 4" "0 0 0 0" "0 1 0 0" "1 0 0 0" "1 1 0 0" "widths 2" "100 0 0 0 0" "5000 0 0 0 0" \
-        "output 0" "lags 4" "0 0 0" "0 1 0" "1 0 0" "1 1 0" "knee 0 2" "0.1 0 0" "1.7 0 0" "knee 1 2" "0.1 0 0" "1.7 0 0"
+        "output 0" "knee 0 2" "0.1 0 0" "1.7 0 0" "knee 1 2" "0.1 0 0" "1.7 0 0"
     if {$garble eq "value"} { lset lines 2 "0.9 100e-6 fifty 50e-6 25e-6" }
     if {$garble eq "short"} { set lines [lrange $lines 0 end-1] }
     write_file $path [join $lines \n]
