@@ -47,7 +47,8 @@ same deck and circuit.
    cancels. The correction overshot: +6.35 fC at ff_hot, vpos 0 and -5.99 fC at vpos 1.
 3. A time constant for the joined drain to follow OUT, from 0.5 ns and 1 ns pulses at
    one level (260 ps at ff_hot, 90 ps at ss_cold, none on the UP side) changed the
-   figures by less than 1 fC: 6.95 and 6.50 fC.
+   figures by less than 1 fC: 6.95 and 6.50 fC. Its fit from two widths also failed on
+   a circuit with a wiring fault in the filter cell, so it was dropped again.
 4. The model's OUT fell about 30 mV further than the transistors' in those trains. The
    pump's own capacitance on OUT, 350 to 400 fF (cascode drains, wiring, the amplifiers'
    gates), was missing from the model's filter. It is now taken from the holding
@@ -62,6 +63,26 @@ same deck and circuit.
 
 The model is a charge model, and the current over a pulse is only as good as that: the
 spikes at the edges are lumped into a 100 ps pulse after turn-off.
+
+Model fault
+-----------
+
+The planned model fault, the buffer's output sink at a tenth of its width, is not caught
+on the quiet-steering core: the model bench read 0.74 fC (tt, vpos 0.5), 1.98 and
+1.88 fC (ff_hot, vpos 0 and 1) and 4.20 fC (ss_cold, vpos 1) with it, as without it.
+IDLE then sags in the intervals where DN conducts alone, but the idle cascodes keep the
+units' joined drains where they were, so neither the transistors nor the model move.
+Two wiring slips in the filter cell were tried instead (model bench at tt, vpos 0.5 and
+ff_hot, vpos 0, on a copy):
+
+- one of the six C_UP devices with its source, drain and body on IDLE instead of VDD:
+  8.31 and 8.45 fC;
+- C_IDLE's bottom plate on UPG instead of VSS: 23.51 and 14.98 fC.
+
+The second is the fault (tests/faults/cidle_on_upg.patch). UPG follows IDLE, which steps
+while one side conducts alone. In the trains both sides switch in the same cycle and the
+transistors' charge per cycle moved by less than 2 fC, but the model's one-side pulses
+see IDLE step for the whole pulse, so the model's UP charge grows with the pulse width.
 
 Function bench in trains
 ------------------------
