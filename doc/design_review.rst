@@ -2,9 +2,8 @@ Design review
 =============
 
 Findings 1 to 13 come from the design review of the plan, made before any circuit was
-drawn; this table carries each as a concrete case. Each built one has a fix in the design
-and a bench row or run that covers it; findings 10 and 11 belong to the model, which is
-not built yet and is on the pending list. Finding 14 comes from a second reading of the
+drawn; this table carries each as a concrete case. Each has a fix in the design and a
+bench row or run that covers it. Finding 14 comes from a second reading of the
 plan (its case 1), and it was simulated on the first circuit: with C_C on the sense gate,
 as the plan first had it, the loop bench at tt read a crossover of 18.1 to 19.7 MHz and
 margins of 74 to 75 deg, against 2.97 to 3.24 MHz and 66 to 67 deg for the circuit as
@@ -101,15 +100,17 @@ the specification was eased for any of them.
    * - 10
      - The model row and its fault, run as many short transients, dominate CI time.
      - medium
-     - One transient a model run, stepping the phase error with alternating sign.
-     - not built yet: the model is listed as pending
+     - One transistor transient a model run, stepping the phase error with alternating
+       sign, after block runs of about a minute.
+     - model bench (model_agreement); the CI wall time is in each landing's note
    * - 11
      - A current or offset slip is absorbed by the model's characterisation, so the
        model row cannot catch it.
      - medium
-     - The model's planted fault is a slip the characterisation does not see (the
-       buffer's output sink at a tenth of its width).
-     - not built yet: the model fault is listed as pending
+     - The model's planted fault is a slip the characterisation does not see. The
+       buffer's output sink at a tenth of its width is not caught on the quiet-steering
+       core, so the fault is C_IDLE's bottom plate on UPG (design notes, model fault).
+     - the [[fault]] cidle_on_upg on spec:model_agreement
    * - 12
      - Swapped replica amplifier inputs leave REP unsettled, and a voided start-up run
        counts as a crash, not a catch.
@@ -121,8 +122,9 @@ the specification was eased for any of them.
        6 fC with the sign of the phase error.
      - medium
      - C_IDLE of 10.4 pF on IDLE holds it within about 20 mV for 2 ns of 100 uA.
-     - charge bench (net_charge, idle_out_mv printed); the model's sharing term is not
-       built yet
+     - charge bench (net_charge, idle_out_mv printed); the model takes the IDLE step
+       into each pulse's switching charge, from one-side pulses with the buffer holding
+       IDLE (model bench)
    * - 14
      - A loop-gain probe in the REP net also cuts the C_C path, since C_C runs from REP
        to UPR. The probe then measures the amplifier plus C_C: a loop with 37 deg reads
@@ -174,7 +176,7 @@ the specification was eased for any of them.
        duty at a quarter of the pump's rate.
      - medium
      - Trains of four 100 MHz cycles of one sign, each followed by 40 ns without pulses.
-     - function bench (function, function_typical); the model bench is not built yet
+     - function bench (function, function_typical) and model bench (model_agreement)
    * - 20
      - A net 1 ns pulse moves OUT 91 mV past its set point, so a stack budgeted at the
        range ends leaves the cascode in triode at the peaks, and the units' node follows
