@@ -355,6 +355,57 @@ proc bench_charge {folder} {
     }
 }
 
+# sel_change: the net charge and OUT's movement over each cycle, counted from start, in
+# which the SEL pin crosses VDD/2, and the net charge of the steady cycle before it
+proc bench_sel_change {folder} {
+    set params [read_params $folder/sel_change.par vdd start period]
+    set table [read_table $folder/sel_change.dat current out selpin]
+    dict with params {}
+    if {$period <= 0} { fail "sel_change.par: the period must be positive" }
+    set times [dict get $table scale]
+    set currents [dict get $table current]
+    set outs [dict get $table out]
+    set edges [crossings $times [dict get $table selpin] [expr {0.5 * $vdd}]]
+    if {[llength $edges] != 4} { fail "the run holds [expr {[llength $edges] / 2}] crossings of VDD/2 by SEL, not two" }
+
+    set previous ""
+    foreach {time direction} $edges {
+        set cycle [expr {int(floor(($time - $start) / $period))}]
+        if {$cycle < 1} { fail "SEL changes at $time s, with no steady cycle before it" }
+        if {$previous ne "" && $cycle < $previous + 2} {
+            fail "SEL changes in cycles $previous and $cycle, with no steady cycle between them"
+        }
+        set previous $cycle
+        set change [expr {$direction > 0 ? "rise" : "fall"}]
+        set level [expr {$direction > 0 ? "low" : "high"}]
+        set begin [expr {$start + $cycle * $period}]
+        set end [expr {$begin + $period}]
+        set charge($change) [integrate $times $currents $begin $end]
+        set steady($level) [integrate $times $currents [expr {$begin - $period}] $begin]
+
+        # OUT against its value at the start of the cycle
+        set origin [interpolate $times $outs $begin]
+        set step($change) [expr {[interpolate $times $outs $end] - $origin}]
+        set excursions [list $step($change)]
+        foreach time $times out $outs {
+            if {$time > $begin && $time < $end} { lappend excursions [expr {$out - $origin}] }
+        }
+        set peak($change) [largest_magnitude $excursions]
+    }
+
+    figure qerr_fc [expr {1e15 * max(abs($charge(rise)), abs($charge(fall)))}]
+    foreach change {rise fall} {
+        figure qerr_${change}_fc [expr {1e15 * $charge($change)}]
+    }
+    foreach level {low high} {
+        figure qsteady_${level}_fc [expr {1e15 * $steady($level)}]
+    }
+    foreach change {rise fall} {
+        figure out_step_${change}_mv [expr {1e3 * $step($change)}]
+        figure out_peak_${change}_mv [expr {1e3 * $peak($change)}]
+    }
+}
+
 # function: window k of the run holds cycles of one sign of phase error, sign * (-1)^k,
 # and its tail. A window of one cycle is the alternating form.
 proc bench_function {folder} {
@@ -519,5 +570,6 @@ switch -- $bench {
     function { bench_function $folder }
     loop - buffer { bench_loop $folder }
     startup { bench_startup $folder }
+    sel_change { bench_sel_change $folder }
     default { fail "no bench named $bench" }
 }
