@@ -33,20 +33,24 @@ XUN1A UPN_A up_out_in upn_a_rail VSS sky130_fd_pr__nfet_01v8 w=6.81 l=0.15 ad=1.
 XUN2A UPN_A up_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=6.71 l=0.15 ad=1.9459 as=1.9459 pd=14 ps=14
 XUN3A upn_a_rail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 8 times XUN1A: alone it delayed the fall by 1.2 to 1.4 ps
 XUN4A UPN_A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, so that group A carries group B's holder load
+XUN5A upn_a_rail VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, as XUN5B
 XUI1A UPI_A up_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.05 l=0.15 ad=1.7545 as=1.7545 pd=12.68 ps=12.68 $ narrower than XUN1A, to offset XUI2A's width on up_idle_in
 XUI2A UPI_A up_idle_in upi_a_rail VDD sky130_fd_pr__pfet_01v8 w=7.05 l=0.15 ad=2.0445 as=2.0445 pd=14.68 ps=14.68 $ widened for its header's drop
 XUI3A upi_a_rail VSS VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ 20 times XUI2A, since this slow rise suffers most: at 4 times it came 18 ps late at ss_cold, at 16 times 5 ps
 XUI4A UPI_A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, for group B's holder load
+XUI5A upi_a_rail VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, as XUI5B
 
 * Output stage, group B
 XUN1B UPN_B up_out_in upn_b_rail VSS sky130_fd_pr__nfet_01v8 w=6.81 l=0.15 ad=1.9749 as=1.9749 pd=14.2 ps=14.2
 XUN2B UPN_B up_out_in VDD VDD sky130_fd_pr__pfet_01v8 w=6.71 l=0.15 ad=1.9459 as=1.9459 pd=14 ps=14
 XUN3B upn_b_rail sel_b VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=0.15 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ as XUN3A, off with SEL high
 XUN4B UPN_B sel_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds UPN_B high with SEL high; minimum width, since each fF on a line moves its edges
+XUN5B upn_b_rail sel_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the rail to VDD with SEL high, since with UP low it is left floating and the operating point failed at ss_cold
 XUI1B UPI_B up_idle_in VSS VSS sky130_fd_pr__nfet_01v8 w=6.05 l=0.15 ad=1.7545 as=1.7545 pd=12.68 ps=12.68
 XUI2B UPI_B up_idle_in upi_b_rail VDD sky130_fd_pr__pfet_01v8 w=7.05 l=0.15 ad=2.0445 as=2.0445 pd=14.68 ps=14.68
 XUI3B upi_b_rail sel_on VDD VDD sky130_fd_pr__pfet_01v8 w=140 l=0.15 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ as XUI3A, off with SEL high
 XUI4B UPI_B sel_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds UPI_B low with SEL high; minimum width
+XUI5B upi_b_rail sel_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the rail to VSS with SEL high, as XUN5B
 
 * DN SIDE
 * The same two phases, with the roles swapped: the gate and one inverter make DNP, the two
@@ -74,20 +78,24 @@ XDP1A DNP_A dn_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.82 l=0.15 ad=0.5278 as
 XDP2A DNP_A dn_out_in dnp_a_rail VDD sky130_fd_pr__pfet_01v8 w=13.53 l=0.15 ad=3.9237 as=3.9237 pd=27.64 ps=27.64 $ with XDP3A in series, 3 times the NMOS's current, for the fast rise
 XDP3A dnp_a_rail VSS VDD VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 8 times XDP2A: alone it delayed the rise by 1 to 3 ps
 XDP4A DNP_A VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, for group B's holder load
+XDP5A dnp_a_rail VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, as XDP5B
 XDI1A DNI_A dn_idle_in dni_a_rail VSS sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 ad=0.5626 as=0.5626 pd=4.46 ps=4.46 $ widened for its footer's drop
 XDI2A DNI_A dn_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=13.85 l=0.15 ad=4.0165 as=4.0165 pd=28.28 ps=28.28
 XDI3A dni_a_rail VDD VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 7.4 times XDI1A: at 4 times the fall came 8 to 10 ps late before XDI1A was widened
 XDI4A DNI_A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, for group B's holder load
+XDI5A dni_a_rail VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tied off, as XDI5B
 
 * Output stage, group B
 XDP1B DNP_B dn_out_in VSS VSS sky130_fd_pr__nfet_01v8 w=1.82 l=0.15 ad=0.5278 as=0.5278 pd=4.22 ps=4.22
 XDP2B DNP_B dn_out_in dnp_b_rail VDD sky130_fd_pr__pfet_01v8 w=13.53 l=0.15 ad=3.9237 as=3.9237 pd=27.64 ps=27.64
 XDP3B dnp_b_rail sel_on VDD VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ as XDP3A, off with SEL high
 XDP4B DNP_B sel_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds DNP_B low with SEL high; minimum width
+XDP5B dnp_b_rail sel_on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the rail to VSS with SEL high, as XUN5B
 XDI1B DNI_B dn_idle_in dni_b_rail VSS sky130_fd_pr__nfet_01v8 w=1.94 l=0.15 ad=0.5626 as=0.5626 pd=4.46 ps=4.46
 XDI2B DNI_B dn_idle_in VDD VDD sky130_fd_pr__pfet_01v8 w=13.85 l=0.15 ad=4.0165 as=4.0165 pd=28.28 ps=28.28
 XDI3B dni_b_rail sel_b VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ as XDI3A, off with SEL high
 XDI4B DNI_B sel_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds DNI_B high with SEL high; minimum width
+XDI5B dni_b_rail sel_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ties the rail to VDD with SEL high, as XUN5B
 
 * CURRENT SELECT
 * SEL high holds group B of each side on IDLE, for 50 uA. The pin sees one small inverter.
