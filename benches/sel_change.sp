@@ -42,7 +42,8 @@ shell rm -f sel_change.dat sel_change.par
 * The charge error of a change is the net charge into the filter, i(vsense), over the
 * whole 10 ns cycle in which SEL crosses VDD/2 at the pin. Equal pulses give zero in
 * either mode, and the cycle before each change gives the steady figure for comparison.
-* Gear and reltol 1e-6 as in the charge bench.
+* Gear and reltol 1e-6 as in the charge bench. At 1e-5 and 1e-7 the charge error read
+* within 0.03 fC of it (tt, vpos 0.5: 2.317, 2.336 and 2.340 fC).
 option method=gear reltol=1e-6
 tran 10p 141n 0 10p
 let current = i(vsense)
