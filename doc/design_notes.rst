@@ -64,6 +64,127 @@ same deck and circuit.
 The model is a charge model, and the current over a pulse is only as good as that: the
 spikes at the edges are lumped into a 100 ps pulse after turn-off.
 
+Second current
+--------------
+
+SEL high holds group B of each side on IDLE, so the pump delivers 50 uA from group A
+alone. The gating is in the driver's output stage. No gate enters the signal path. Each
+output inverter has a series device on the edge that starts a pulse and a holder at its
+idle level:
+
+==========  ==============  ==============================  ==========================
+line        pulse-start     series device (group B gate)    holder (group B gate)
+==========  ==============  ==============================  ==========================
+UPN         fall            NMOS footer, 52 um (SEL_B)      PMOS to VDD, 0.42 um (SEL_B)
+UPI         rise            PMOS header, 140 um (SEL)       NMOS to VSS, 0.42 um (SEL)
+DNP         rise            PMOS header, 112 um (SEL)       NMOS to VSS, 0.42 um (SEL)
+DNI         fall            NMOS footer, 14.4 um (SEL_B)    PMOS to VDD, 0.42 um (SEL_B)
+==========  ==============  ==============================  ==========================
+
+The edges that end a pulse stay direct on both sides, so UP and DN keep the same
+structure. Group A has the same devices with the series devices tied on and the holders
+tied off, so that both groups load and delay alike. SEL is buffered by two inverters
+(SEL_B, then SEL again), and the pin sees a 1.5/3 um inverter.
+
+Each group-B rail also has a 0.42 um tie to its supply with SEL high. Without it, with
+SEL high and UP and DN low, all four group-B rails float between two off devices. The
+operating point of the function bench then failed at ss_cold (gmin and source stepping
+both failed) and the transient started from a state that settled over the run, so
+function_half read 41.40 / 49.28 / 53.98 uA. With the ties the same run reads 50.07 uA
+at vpos 0 and the operating point converges.
+
+The series devices slow the edges that start a pulse, and the narrow-pulse gain at
+ss_cold follows that delay closely: with 16-times headers and footers and no other
+change, UP's turn-on came 5.3 ps later and narrow_gain read 110.63 uA at ss_cold, vpos 0.5
+(109.72 uA before). The slow edges suffer most. The UPI rise came 18 ps late at ss_cold
+with a 4-times header and 5 ps late with a 16-times one. We therefore sized the output
+stage and the inverters that drive it (XUA, XUC, XDA, XDC) again with the series devices
+in place, by a damped least-squares search on short narrow-pulse runs at tt, ss_cold and
+ff_hot (vpos 0.5, extracted core). The pin-to-current delays of the four edges now match
+the driver of 893e13a within 0.9 ps at all three corners (within 0.15 ps at ss_cold). The
+search paid for this on the UPN lines, whose mid-swing crossings moved by up to 4.7 ps
+(the rise later, the fall earlier). The other lines' crossings moved by 1.6 ps at most.
+The widths moved by up to 10 % (XUC1 4.2 to 3.8 um, XUI1 6.45 to 6.05 um, XUN1 6.45 to
+6.81 um).
+
+The delays match, but the edges are shaped differently near the switch thresholds, so
+some sel=0 figures moved a little. The narrow-pulse net charge rose by 0.5 to 0.7 fC
+(7.95 fC at ff_hot, vpos 0, limit 10). The turn-off skew at ss_cold, vpos 0.5 rose from
+19.41 to 19.59 ps (limit 20). The narrow-pulse gain at ff_hot, vpos 0.5 fell from 90.58
+to 90.41 uA (limit 90). Every row still holds. A search on the figures themselves,
+rather than on delays, was not run.
+
+Results at sel = 0
+~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/opatrak.toml BENCH --corner CORNER --at vpos=0,0.5,1 -j 3``, on the
+extracted core. Before is commit 893e13a, in a copy of the tree. After is commit ef83f0b
+(the driver of 51a545d). Figures at vpos 0 / 0.5 / 1:
+
+=========================  =======  ========================  ========================
+figure                     corner   893e13a                   ef83f0b
+=========================  =======  ========================  ========================
+narrow.qnet_fc             tt       0.76 / 0.61 / 0.05        1.47 / 1.36 / 0.81
+                           ss_cold  0.79 / 0.73 / 0.57        1.36 / 1.32 / 1.15
+                           ff_hot   7.40 / 5.64 / 2.46        7.95 / 6.24 / 2.96
+narrow.skew_ps             tt       1.32 / 5.81 / 3.72        0.88 / 5.16 / 2.97
+                           ss_cold  16.21 / 19.41 / 16.92     16.72 / 19.59 / 17.05
+                           ff_hot   12.15 / 1.34 / 0.20       12.19 / 1.39 / 0.72
+narrow_function.gain_ua    tt       100.23 / 100.21 / 100.13  100.02 / 100.00 / 99.91
+                           ss_cold  109.01 / 109.72 / 108.59  109.14 / 109.78 / 108.63
+                           ff_hot   93.54 / 90.58 / 91.59     93.33 / 90.41 / 91.45
+charge.qnet_fc             tt       0.51 / 0.50 / 0.66        0.27 / 0.30 / 0.13
+                           ss_cold  0.10 / 0.13 / 0.20        0.45 / 0.43 / 0.36
+                           ff_hot   4.28 / 3.90 / 2.71        4.85 / 4.47 / 3.21
+function.gain_ua           tt       98.95 / 99.70 / 98.29     98.94 / 99.69 / 98.27
+                           ss_cold  99.36 / 100.31 / 98.78    99.38 / 100.32 / 98.85
+                           ff_hot   96.13 / 98.27 / 94.44     96.12 / 98.25 / 94.37
+=========================  =======  ========================  ========================
+
+Results at sel = 1 and across a change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same runs of commit ef83f0b, at vpos 0 / 0.5 / 1. The dc bench ran without ``--at``,
+since it has no vpos. The sel_change figures are signed except qerr_fc:
+
+=============================  ========================  ========================  ========================
+figure                         tt                        ss_cold                   ff_hot
+=============================  ========================  ========================  ========================
+function_half (uA)             49.42 / 50.00 / 49.70     50.08 / 50.34 / 49.86     48.93 / 49.26 / 48.43
+narrow_net_charge_half (fC)    3.03 / 2.95 / 2.62        1.98 / 1.96 / 1.87        6.52 / 5.28 / 3.47
+updn_mismatch_half (%)         0.0014                    0.0002                    0.0157
+sel_change.qerr_fc             1.44 / 2.34 / 2.30        3.78 / 4.35 / 4.22        4.73 / 5.11 / 3.89
+sel_change.qerr_rise_fc        1.44 / 2.34 / 1.62        3.78 / 4.35 / 4.22        4.73 / 5.11 / 3.89
+sel_change.qerr_fall_fc        -0.15 / 1.10 / 2.30       -2.49 / -3.16 / -2.66     -2.23 / 3.74 / 3.47
+sel_change.out_step_rise_mv    -0.58 / -0.34 / -0.55     0.95 / 1.14 / 1.11        -0.24 / -0.30 / -0.17
+sel_change.out_step_fall_mv    0.35 / 0.82 / 1.18        -0.42 / -0.57 / -0.27     -1.26 / 0.10 / -0.55
+sel_change.out_peak_rise_mv    6.04 / 7.59 / 7.02        10.65 / 11.35 / 10.64     -14.16 / -4.55 / 11.31
+sel_change.out_peak_fall_mv    -9.67 / 9.18 / 9.28       11.24 / 11.77 / 11.47     -18.75 / -6.19 / 8.68
+=============================  ========================  ========================  ========================
+
+The peak excursions are mostly the cycle's own ripple. The steady cycle before each change
+gives the comparison: 0.14 to 0.45 fC with SEL low and 1.4 to 5.5 fC with it high. The
+sel_change deck was also run at reltol 1e-5 and 1e-7 (tt, vpos 0.5) and read 2.317, 2.336
+and 2.340 fC against 1e-6. The turn-off skew with SEL high has no row. It reads up to
+23.56 ps (ss_cold, vpos 0.5), because one group's lines then switch alone.
+
+Checks
+~~~~~~
+
+- ``tclsh tests/run.tcl``: 44 passed, 0 failed. The new cases cover both orders of the
+  changes, unequal charges and peaks against steps, a SEL that changes once, a run that
+  stops before the second change's cycle ends, a missing table and a table with a NaN.
+- Every patch in tests/faults and benches/probes applies (``patch -p1 --dry-run``).
+- swapped_dn_switches, patched into a copy: ``signoff sim signoff/opatrak.toml function
+  --corner tt`` reads function.gain_ua 7.68 / -0.78 / 0.57 uA, outside 90 to 110.
+
+The sel=1 figures were read with each parameter in its own ``--at`` (``--at vpos=0.5 --at
+sel=1``), since a comma gives a second value of the same parameter. The failed ss_cold
+operating points above gave figures with no note from the tools, as ngspice falls back to
+a transient start. The logs of the final runs of ef83f0b were searched for "stepping
+failed": it appears only in the dc sweeps, where true gmin stepping then completes (as in
+the entry on dc sweeps).
+
 Model fault
 -----------
 
