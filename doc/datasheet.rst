@@ -378,7 +378,7 @@ each rail. It then runs the model in Icarus and one transistor run of the same t
 (four 100 MHz cycles of one phase error with 300 ps reset pulses, each followed by 40 ns
 without pulses), and compares the charge per cycle at phase errors of 0, +-0.1, +-0.3,
 +-1 and +-2 ns. The model_agreement row above holds the largest difference at every
-corner and output position to 5 fC.
+corner and output position to 5 fC, and model_agreement_half does the same with SEL high.
 
 .. model: written by doc/results.tcl
 .. model end
@@ -477,8 +477,11 @@ opatrak_driver
    inverters, the gate standing in for one inverter's delay so that the two phases'
    mean delays match, with an output pair for each gate line of each group. Each
    group's new path closes before its old one opens, and UP and DN turn off together
-   within 20 ps at tt, ss_cold and ff_hot (19.4 ps at ss_cold, the narrowest margin),
-   though not at two crossings of the ranges with OUT at 0.5 V (design notes).
+   within 20 ps at tt, ss_cold and ff_hot (ss_cold is the narrowest margin), though not
+   at two crossings of the ranges with OUT at 0.5 V (design notes). Each output inverter
+   has a wide series device on the edge that starts a pulse and a small holder at its
+   idle level; in group B SEL turns them off and on, so that SEL high holds group B on
+   IDLE, and in group A they are tied so that both groups load and delay alike.
 
 Integration
 -----------
@@ -515,5 +518,8 @@ Not verified
 - The crossings of the ranges are run outside CI and recorded in the design notes, with
   their misses (narrow_gain at ff_hot and 1.62 V, turnoff_skew at ss_hot and at ff_hot
   with capacitors high, OUT at 0.5 V).
+- UP/DN turn-off skew with SEL high has no row: the narrow bench with SEL high read up
+  to 23.56 ps (ss_cold, vpos 0.5, commit ef83f0b), since one group's lines then switch
+  alone. The net charge of narrow pulses with SEL high is held by its own row.
 - The model's current within a pulse: it is a charge model, and lumps each pulse's
-  switching charge into 100 ps after turn-off. It was compared with SEL low only.
+  switching charge into 100 ps after turn-off.
