@@ -566,16 +566,22 @@ proc bench_model_blocks {folder} {
             for {set offset 0} {$offset < $levels} {incr offset} {
                 set out [lindex $knee_levels $offset]
                 if {$side eq "up"} { set out [expr {$vdd - $out}] }
-                set current [interpolate $voltages [dict get $tables $mode $side] $out]
-                if {$current <= 0} { fail "mode $mode: no $side current with OUT at $out V" }
                 set charges {}
                 set knee_pins [dict get $knee_table $pin_name]
                 set knee_currents [dict get $knee_table $current_name]
                 foreach index [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]] {
+                    # Only the pin's pulse is checked here: the charge needs no current edge,
+                    # and near the rail the current may not reach half its level
                     set begin [expr {$index * $slot}]
-                    set pulses [switching $side $knee_times $knee_pins $knee_currents [expr {$vdd / 2}] [expr {$current / 2}] $begin [expr {$begin + $slot}]]
-                    if {[llength $pulses] != 1} { fail "mode $mode: [llength $pulses] $side pulses in the slot from $begin s, not one" }
-                    lassign [lindex $pulses 0] rise fall
+                    set edges {}
+                    foreach {time direction} [crossings $knee_times $knee_pins [expr {$vdd / 2}]] {
+                        if {$time >= $begin && $time < $begin + $slot} { lappend edges $time $direction }
+                    }
+                    if {[llength $edges] != 4 || [lindex $edges 1] != 1 || [lindex $edges 3] != -1} {
+                        fail "mode $mode: no single $side pulse in the slot from $begin s"
+                    }
+                    set rise [lindex $edges 0]
+                    set fall [lindex $edges 2]
                     if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - 1e-9) > 50e-12} {
                         fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
                     }

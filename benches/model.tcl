@@ -58,6 +58,11 @@ proc pin_pwl {edges vdd} {
     return [format_pwl $points]
 }
 
+# The UP and DN pins' sources, each through 1 kohm
+proc pin_sources {up_edges dn_edges vdd} {
+    return "* PULSES\nVUP upsource 0 pwl(\n[pin_pwl $up_edges $vdd] )\nRUP upsource up 1k\nVDN dnsource 0 pwl(\n[pin_pwl $dn_edges $vdd] )\nRDN dnsource dn 1k"
+}
+
 # Control lines for each mode, since ngspice does not put a variable into a file name
 proc pulse_runs {name stop} {
     set lines {}
@@ -136,13 +141,7 @@ set log [spice pulses "* Opatrak model: UP and DN pulses of one side at a time, 
 .param sel=0
 $preamble
 
-* PULSES
-VUP upsource 0 pwl(
-[pin_pwl $up_edges $vdd] )
-RUP upsource up 1k
-VDN dnsource 0 pwl(
-[pin_pwl $dn_edges $vdd] )
-RDN dnsource dn 1k
+[pin_sources $up_edges $dn_edges $vdd]
 
 * OUT HELD, SIDE CURRENTS SENSED
 XDUT vdd 0 iref up dn sel out outu outd rep rep idle idle opatrak_open
@@ -205,13 +204,7 @@ spice knees "* Opatrak model: pulses of one side with OUT held near its rail, ID
 .param sel=0
 $preamble
 
-* PULSES
-VUP upsource 0 pwl(
-[pin_pwl $up_edges $vdd] )
-RUP upsource up 1k
-VDN dnsource 0 pwl(
-[pin_pwl $dn_edges $vdd] )
-RDN dnsource dn 1k
+[pin_sources $up_edges $dn_edges $vdd]
 
 * OUT AND IDLE HELD, SIDE CURRENTS SENSED
 XDUT vdd 0 iref up dn sel out outu outd rep rep idle drive opatrak_open

@@ -205,6 +205,12 @@ while one side conducts alone. In the trains both sides switch in the same cycle
 transistors' charge per cycle moved by less than 2 fC, but the model's one-side pulses
 see IDLE step for the whole pulse, so the model's UP charge grows with the pulse width.
 
+In the first make check with the fault (commit 6d4debc) eight of its nine model runs read
+14.9 to 38.7 fC, but the run at ss_cold, vpos 0 stopped in the characterisation: near
+the rail the faulted UP current never reached half its fixed-gate level, which the knee
+slots checked, so the row had no value there and the fault did not count as caught. The
+knee slots now check only the pin's pulse, since the knee charge needs no current edge.
+
 Function bench in trains
 ------------------------
 
