@@ -51,7 +51,7 @@ Characteristics
 
 .. results: written by doc/results.tcl
 
-From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit 95d5c54, make check, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
+From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit 4bc2249, CI run of .ci/run on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
 
 .. list-table::
    :header-rows: 1
@@ -95,13 +95,13 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic (stretch)
    * - \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.2843
+     - 4.8468
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - mean supply power with the 20 uA reference, pulsing as for net_charge
      - at most 1.1
-     - 1.0275
+     - 1.0273
      - mW
      - tt vpos=0.5
      - met on the schematic
@@ -143,22 +143,22 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, typical corner, output at VDD/2
      - at least 90, at most 110
-     - 99.696
+     - 99.685
      - uA
      - tt
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 94.436
+     - 94.37
      - uA
      - ff_hot vpos=1
      - met on the schematic
    * - largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - not measured
+     - 3.898
      - fC
-     - 
-     - not measured
+     - ss_cold vpos=1
+     - met on the schematic
    * - unity-gain frequency of the replica loop, probed at the amplifier's sense gate alone
      - at least 2, at most 5
      - 2.7242
@@ -173,21 +173,51 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN) and signoff/op
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 7.3984
+     - 7.9542
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 109.72
+     - 109.78
      - uA
      - ss_cold vpos=0.5
      - met on the schematic
    * - \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 19.408
+     - 19.587
      - ps
      - ss_cold vpos=0.5
+     - met on the schematic
+   * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter with SEL high, every corner and output position
+     - at least 45, at most 55
+     - 48.434
+     - uA
+     - ff_hot sel=1 vpos=1
+     - met on the schematic
+   * - largest \|I_UP - I_DN\| over their mean with SEL high, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
+     - at most 2
+     - 0.015736
+     - %
+     - ff_hot sel=1
+     - met on the schematic
+   * - \|net charge\| per cycle with SEL high, equal 300 ps UP and DN pulses at 100 MHz, on the loop filter
+     - at most 10
+     - 6.5234
+     - fC
+     - ff_hot sel=1 vpos=0
+     - met on the schematic
+   * - SEL high: largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
+     - at most 5
+     - 1.6796
+     - fC
+     - ss_cold sel=1 vpos=0
+     - met on the schematic
+   * - larger \|net charge\| of the cycles in which SEL rises and falls, each in the middle of equal 1 ns UP and DN pulses at 100 MHz
+     - at most 10
+     - 5.1075
+     - fC
+     - ff_hot vpos=0.5
      - met on the schematic
    * - opatrak_core alone: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
@@ -241,9 +271,9 @@ The same run, each row's figures at each corner: the least and the greatest over
      - not set here
      - %
    * - net_charge
-     - 0.5043 to 0.6634
-     - 0.1026 to 0.2026
-     - 2.705 to 4.284
+     - 0.1346 to 0.3004
+     - 0.3601 to 0.4532
+     - 3.211 to 4.847
      - fC
    * - power
      - 1.027
@@ -281,15 +311,20 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0
      - us
    * - function_typical
-     - 99.7
+     - 99.69
      - not set here
      - not set here
      - uA
    * - function
-     - 98.29 to 99.7
-     - 98.78 to 100.3
-     - 94.44 to 98.27
+     - 98.27 to 99.69
+     - 98.85 to 100.3
+     - 94.37 to 98.25
      - uA
+   * - model_agreement
+     - 0.7879 to 1.281
+     - 1.873 to 3.898
+     - 1.673 to 2.122
+     - fC
    * - replica_crossover
      - 3.031 to 3.245
      - 2.908 to 3.132
@@ -301,20 +336,45 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0.7601
      - %
    * - narrow_net_charge
-     - 0.05501 to 0.7553
-     - 0.569 to 0.7938
-     - 2.46 to 7.398
+     - 0.809 to 1.47
+     - 1.151 to 1.361
+     - 2.958 to 7.954
      - fC
    * - narrow_gain
-     - 100.1 to 100.2
-     - 108.6 to 109.7
-     - 90.58 to 93.54
+     - 99.91 to 100
+     - 108.6 to 109.8
+     - 90.41 to 93.34
      - uA
    * - turnoff_skew
-     - 1.316 to 5.806
-     - 16.22 to 19.41
-     - 0.2066 to 12.15
+     - 0.8841 to 5.16
+     - 16.72 to 19.59
+     - 0.7219 to 12.19
      - ps
+   * - function_half
+     - 49.42 to 50
+     - 49.86 to 50.34
+     - 48.43 to 49.26
+     - uA
+   * - updn_mismatch_half
+     - 0.001421
+     - 0.0002095
+     - 0.01574
+     - %
+   * - narrow_net_charge_half
+     - 2.624 to 3.028
+     - 1.867 to 1.984
+     - 3.474 to 6.523
+     - fC
+   * - model_agreement_half
+     - 0.1663 to 1.109
+     - 0.6847 to 1.68
+     - 0.4347 to 0.953
+     - fC
+   * - sel_change
+     - 1.439 to 2.34
+     - 3.778 to 4.355
+     - 3.893 to 5.108
+     - fC
    * - opatrak_core: core_mismatch
      - 0.001444
      - 0.0001474
@@ -330,9 +390,9 @@ Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % c
 =======  =====  ======  =====  ======  ==============
 corner   UP on  UP off  DN on  DN off  turn-off skew
 =======  =====  ======  =====  ======  ==============
-tt       218    174     215    173     -5.4 ps
-ss_cold  289    230     277    243     -18.7 ps
-ff_hot   204    143     195    134     +1.2 ps
+tt       218    175     214    173     -4.7 ps
+ss_cold  290    230     278    244     -18.9 ps
+ff_hot   205    144     196    135     +1.4 ps
 =======  =====  ======  =====  ======  ==============
 
 .. delays end
@@ -350,6 +410,34 @@ resistors (R_UP in the filter, R_BN in the bias) follow at 1.3 pA/rtHz each, the
 UP units.
 
 .. noise: written by doc/results.tcl
+
+Output noise current at 1 MHz by block, both sources on, OUT held at VDD/2, tt: the root of the sum of each block's devices' squared densities from the noise bench's .noise run of the same run:
+
+==============================  ==========
+block                           pA/rtHz
+==============================  ==========
+opatrak_core                    6.63
+opatrak_bias                    1.44
+opatrak_filter                  1.35
+opatrak_replica_amp             0.0843
+opatrak_buffer                  0.00292
+opatrak_driver                  0.00155
+the testbench's resistors       0.00722
+all devices                     6.91
+==============================  ==========
+
+The five largest devices:
+
+==================================================  ========  ==========
+device                                              block     pA/rtHz
+==================================================  ========  ==========
+xcore.x26                                           core      2.00
+xcore.x39                                           core      2.00
+xcore.x92                                           core      2.00
+xcore.x95                                           core      2.00
+xcore.x56                                           core      2.00
+==================================================  ========  ==========
+
 .. noise end
 
 This is a static .noise analysis with the switches held on. ngspice has no periodic
@@ -381,6 +469,25 @@ without pulses), and compares the charge per cycle at phase errors of 0, +-0.1, 
 corner and output position to 5 fC, and model_agreement_half does the same with SEL high.
 
 .. model: written by doc/results.tcl
+
+The model's parameters as the model bench of the same run characterised them (each side's current with OUT at VDD/2 and its delays are those of 1 ns pulses or more):
+
+===================================================  ========  ========  ========
+parameter, OUT at VDD/2                              tt        ss_cold   ff_hot
+===================================================  ========  ========  ========
+UP current, uA                                       100.2     100.7     99.59   
+DN current, uA                                       100.2     100.7     99.59   
+UP current, SEL high, uA                             50.11     50.36     49.8    
+DN current, SEL high, uA                             50.11     50.36     49.79   
+UP turn-on delay, ps                                 238.7     301.9     226.5   
+UP turn-off delay, ps                                190.1     240       158.7   
+DN turn-on delay, ps                                 237.5     296.4     224.7   
+DN turn-off delay, ps                                200       256.7     156.6   
+UP switching charge of a 300 ps pulse, fC            5.556     5.23      14.42   
+DN switching charge of a 300 ps pulse, fC            2.41      1.494     7.386   
+capacitance on OUT, fF                               419.2     407.4     450.5   
+===================================================  ========  ========  ========
+
 .. model end
 
 Plots
@@ -433,7 +540,7 @@ Plots
 
 .. figure:: plots/core_layout.png
 
-   The drawn core, 8421 um^2 (signoff run of commit 95d5c54): the UP units (top) and DN units (bottom) in the order
+   The drawn core, 8421 um^2 (CI run of commit 4bc2249; the core has not changed since the picture was drawn at commit 95d5c54): the UP units (top) and DN units (bottom) in the order
    D A B R B A D, with the groups' switches, bootstrap capacitors and cascodes and the
    replica's between them (``make layout``, pictured by layout/render.py).
 

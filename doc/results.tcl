@@ -158,7 +158,7 @@ proc noise_table {} {
         regsub {^m\.xdut\.xpump\.} $name {} name
         regsub {^r\.xdut\.xpump\.} $name {} name
         regsub {\.msky130.*$} $name {} name
-        append text "[format %-50s $name]  [format %-8s $block]  [format %.3g [expr {1e12 * sqrt($density)}]]\n"
+        append text "[format %-50s $name]  [format %-8s $block]  [format %.2f [expr {1e12 * sqrt($density)}]]\n"
     }
     return "$text$rule\n"
 }
@@ -255,7 +255,7 @@ set status "Verdict: SIGNOFF $verdict(opatrak) on signoff/opatrak.toml and SIGNO
 $verdict(opatrak_core) on signoff/opatrak_core.toml ($run); only SIGNOFF PASS is signed off.  \n"
 append status "Extracted: the core (opatrak_core, Magic, capacitance only), in every row; the other\
 blocks run as schematics.  \n"
-append status "Pending (signoff/pending): [join $pending {, }]."
+append status "Pending (signoff/pending): [expr {[llength $pending] ? [join $pending {, }] : {none}}]."
 
 # Replaces what lies between the begin marker and the end marker of a file, keeping both
 proc replace_section {path begin end body} {
