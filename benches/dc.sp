@@ -1,8 +1,10 @@
-* Opatrak dc: UP alone, then DN alone, output forced through 1 kohm
+* Opatrak dc: UP alone, DN alone, then neither, output forced through 1 kohm
 .param vpos=0.5
 .param sel=0
 .param upon=1 dnon=0
 .param lo=0.3 hi={vdd - 0.3} step=0.025
+.param offsweep=1
+.csparam offsweep={offsweep}
 .include ../cells/opatrak.spice
 .include load.inc
 
@@ -34,8 +36,8 @@ RFORCE force load 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsense) v(xdut.idle) v(vdd)
-shell rm -f dc_up.dat dc_dn.dat dc.par
+save v(out) i(vsense) v(xdut.idle) v(vdd) v(iref)
+shell rm -f dc_up.dat dc_dn.dat dc_off.dat dc.par
 
 run
 let out = v(out)
@@ -43,6 +45,7 @@ let current = i(vsense)
 let idle = v(xdut.idle)
 wrdata dc_up.dat out current idle
 let supply = v(vdd)[0]
+let pin = v(iref)[0]
 let upper = supply - 0.5
 let reach = supply - 0.4
 echo "vdd = $&supply" > dc.par
@@ -50,6 +53,7 @@ echo "lo = 0.5" >> dc.par
 echo "hi = $&upper" >> dc.par
 echo "headroom_lo = 0.4" >> dc.par
 echo "headroom_hi = $&reach" >> dc.par
+echo "iref = $&pin" >> dc.par
 
 alterparam upon=0
 alterparam dnon=1
@@ -62,5 +66,19 @@ let out = v(out)
 let current = i(vsense)
 let idle = v(xdut.idle)
 wrdata dc_dn.dat out current idle
+
+* Neither side on: the current into OUT from the off paths, at 11 points, since each
+* point of a sweep of the whole pump takes gmin stepping (design notes)
+if offsweep > 0
+  alterparam dnon=0
+  alterparam step=0.1
+  reset
+  destroy all
+  run
+  let out = v(out)
+  let current = i(vsense)
+  let idle = v(xdut.idle)
+  wrdata dc_off.dat out current idle
+end
 .endc
 .end

@@ -3,200 +3,13 @@
 # Reads the tables and the parameter file that the deck of BENCH wrote in FOLDER
 # (default $SIGNOFF_DIR) and prints the bench's figures as "name = value".
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-# INPUT
-
-proc read_params {path args} {
-    if {![file readable $path]} { fail "no parameter file $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set params [dict create]
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
-            fail "$path: cannot read the line '$line'"
-        }
-        dict set params $name $value
-    }
-    foreach name $args {
-        if {![dict exists $params $name]} { fail "$path has no $name" }
-    }
-    return $params
-}
-
-# A table from wrdata with wr_singlescale and wr_vecnames. A complex vector has two
-# columns under one name, read here as NAME.re and NAME.im.
-proc read_table {path args} {
-    if {![file readable $path]} { fail "no table $path" }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $header] < 2 || [string is double -strict [lindex $header 0]]} { fail "$path has no header of vector names" }
-    set names scale
-    for {set index 1} {$index < [llength $header]} {incr index} {
-        set name [lindex $header $index]
-        if {$name eq [lindex $header $index+1]} {
-            lappend names $name.re $name.im
-            incr index
-        } else {
-            lappend names $name
-        }
-    }
-    set columns [dict create]
-    foreach name $names { dict set columns $name {} }
-    set count 0
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $names]} { fail "$path: a row of [llength $words] values under [llength $names] names" }
-        foreach name $names word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                fail "$path: '$word' is not a number"
-            }
-            dict lappend columns $name $word
-        }
-        incr count
-    }
-    if {$count < 2} { fail "$path has fewer than two rows" }
-    foreach name $args {
-        if {![dict exists $columns $name]} { fail "$path has no column $name" }
-    }
-    return $columns
-}
-
-# WAVEFORM ARITHMETIC
-
-proc interpolate {xs ys x} {
-    set count [llength $xs]
-    set first [lindex $xs 0]
-    set last [lindex $xs end]
-    if {$x < min($first, $last) || $x > max($first, $last)} { fail "$x lies outside the data ($first to $last)" }
-    set rising [expr {$last > $first}]
-    for {set index 1} {$index < $count} {incr index} {
-        set x0 [lindex $xs $index-1]
-        set x1 [lindex $xs $index]
-        if {($rising && $x1 >= $x) || (!$rising && $x1 <= $x)} {
-            if {$x1 == $x0} { return [lindex $ys $index] }
-            set share [expr {($x - $x0) / ($x1 - $x0)}]
-            return [expr {[lindex $ys $index-1] + $share * ([lindex $ys $index] - [lindex $ys $index-1])}]
-        }
-    }
-    return [lindex $ys end]
-}
-
-# Trapezoidal integral of ys over times from start to stop, with the ends interpolated.
-proc integrate {times values start stop} {
-    if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
-        fail "the window $start to $stop is not inside the run ([lindex $times 0] to [lindex $times end])"
-    }
-    set sum 0.0
-    set previous_time $start
-    set previous_value [interpolate $times $values $start]
-    foreach time $times value $values {
-        if {$time <= $start} continue
-        if {$time >= $stop} break
-        set sum [expr {$sum + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
-        set previous_time $time
-        set previous_value $value
-    }
-    set value [interpolate $times $values $stop]
-    return [expr {$sum + 0.5 * ($value + $previous_value) * ($stop - $previous_time)}]
-}
-
-proc largest_magnitude {values} {
-    set worst 0.0
-    foreach value $values {
-        if {abs($value) > abs($worst)} { set worst $value }
-    }
-    return $worst
-}
-
-# Time from start until the values stay within tolerance of target for good: the first
-# sample after the last one outside the band. A run that ends outside the band gives the
-# whole window, from start to the end of the run.
-proc settling_time {times values target tolerance start} {
-    set end [lindex $times end]
-    if {$start >= $end} { fail "the settling window starts at $start, after the run ends at $end" }
-    set outside ""
-    set settled $start
-    foreach time $times value $values {
-        if {$time < $start} continue
-        if {abs($value - $target) > $tolerance} {
-            set outside $time
-        } elseif {$outside ne "" && $settled <= $outside} {
-            set settled $time
-        }
-    }
-    if {$outside eq ""} { return 0.0 }
-    if {$settled <= $outside} { return [expr {$end - $start}] }
-    return [expr {$settled - $start}]
-}
-
-# Times at which the values cross level, as {time direction} pairs in order, with 1 for a
-# rise and -1 for a fall. A value equal to level counts as above it.
-proc crossings {times values level} {
-    set found {}
-    set previous_time ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && ($previous_value < $level) != ($value < $level)} {
-            set crossing [expr {$previous_time + ($level - $previous_value) / ($value - $previous_value) * ($time - $previous_time)}]
-            lappend found $crossing [expr {$value < $level ? -1 : 1}]
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    return $found
-}
-
-# The pulses of one side whose pin rises from start to stop, each as the pin's rise and
-# fall and the current's rise and fall through their levels. The current's rise is the
-# first after the pin's, and its fall the first after both the pin's fall and its own
-# rise, each before the pin rises again.
-proc switching {side times pins currents pin_level current_level start stop} {
-    set pin_edges [crossings $times $pins $pin_level]
-    set current_edges [crossings $times $currents $current_level]
-    set rises {}
-    set falls {}
-    foreach {time direction} $pin_edges {
-        if {$direction > 0} { lappend rises $time } elseif {[llength $rises]} { lappend falls $time }
-    }
-    set pulses {}
-    set end [lindex $times end]
-    foreach rise $rises fall $falls next [lrange $rises 1 end] {
-        if {$rise < $start || $rise >= $stop} continue
-        if {$fall eq ""} { fail "the $side pin rises at $rise s and never falls" }
-        if {$next eq ""} { set next $end }
-        set current_on ""
-        set current_off ""
-        foreach {time direction} $current_edges {
-            if {$time >= $next} break
-            if {$current_on eq ""} {
-                if {$direction > 0 && $time >= $rise} { set current_on $time }
-            } elseif {$direction < 0 && $time >= $fall} {
-                set current_off $time
-                break
-            }
-        }
-        if {$current_on eq ""} { fail "the $side current never reaches half its on-level in the pulse from $rise s" }
-        if {$current_off eq ""} { fail "the $side current never falls through half its on-level after the pulse from $rise s" }
-        lappend pulses [list $rise $fall $current_on $current_off]
-    }
-    return $pulses
-}
-
-proc figure {name value {note ""}} {
-    puts [string trimright [format "%s = %.6g %s" $name $value $note]]
-}
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
 # BENCHES
 
 # dc: UP alone and DN alone, each against the voltage that OUT really reached; the
-# currents are compared at the same OUT, over the window from lo to hi.
+# currents are compared at the same OUT, over the window from lo to hi. With neither on,
+# the current into OUT over the same window.
 proc currents {folder} {
     set params [read_params $folder/dc.par vdd lo hi]
     set up [read_table $folder/dc_up.dat out current idle]
@@ -240,11 +53,27 @@ proc bench_dc {folder} {
         }
     }
     set headroom [headroom $params $up $down]
+
+    # Current into OUT with neither side on
+    if {![dict exists $params iref]} { fail "$folder/dc.par has no iref" }
+    set off [read_table $folder/dc_off.dat out current]
+    set outs [dict get $off out]
+    set points [list $lo $hi]
+    foreach out $outs {
+        if {$out > $lo && $out < $hi} { lappend points $out }
+    }
+    set leakage {}
+    foreach out $points { lappend leakage [interpolate $outs [dict get $off current] $out] }
+    set leakage [largest_magnitude $leakage]
+
     figure mismatch_pct $mismatch
     figure current_min_ua [expr {1e6 * $lowest}]
     figure current_max_ua [expr {1e6 * $highest}]
     figure idle_out_mv [expr {1e3 * [largest_magnitude $offsets]}]
     figure headroom_pct $headroom
+    figure off_current_na [expr {1e9 * abs($leakage)}]
+    figure off_current_signed_na [expr {1e9 * $leakage}] "(into OUT when positive, UP and DN low)"
+    figure iref_v [dict get $params iref]
 }
 
 # Largest change of either current from its own value at VDD/2, in percent of that value,
@@ -286,8 +115,8 @@ proc bench_ratio {folder} {
     figure error_pct [ratio_error $folder]
 }
 
-# charge: each side's output current against its own pin, and OUT's ripple, besides the
-# net charge and power
+# charge: each side's output current against its own pin, its tail after the pulse and
+# OUT's ripple, besides the net charge and power
 proc bench_charge {folder} {
     set params [read_params $folder/charge.par vdd start stop cycles period up_level dn_level]
     set table [read_table $folder/charge.dat current supply out idle upcurrent dncurrent uppin dnpin]
@@ -322,6 +151,17 @@ proc bench_charge {folder} {
             set delay($side,off) [expr {$delay($side,off) + ($current_off - $fall) / $cycles}]
         }
     }
+    # TAILS
+    # What each side delivers from 2 ns after its pin falls until the pin rises again
+    foreach side {up dn} {
+        set tail($side) 0.0
+        foreach pulse $edges($side) {
+            lassign $pulse rise fall
+            set late [integrate $times [dict get $table ${side}current] [expr {$fall + 2e-9}] [expr {$rise + $period}]]
+            set tail($side) [expr {$tail($side) + $late / $cycles}]
+        }
+    }
+
     set skew 0.0
     foreach up $edges(up) down $edges(dn) {
         set difference [expr {[lindex $up 3] - [lindex $down 3]}]
@@ -357,6 +197,8 @@ proc bench_charge {folder} {
             figure delay_${side}_${name}_ps [expr {1e12 * $delay($side,$name)}]
         }
     }
+    figure tail_up_fc [expr {1e15 * $tail(up)}] "(UP into OUT, from 2 ns after its pin falls)"
+    figure tail_dn_fc [expr {1e15 * $tail(dn)}] "(DN out of OUT, from 2 ns after its pin falls)"
 }
 
 # sel_change: the net charge and OUT's movement over each cycle, counted from start, in
@@ -410,364 +252,53 @@ proc bench_sel_change {folder} {
     }
 }
 
-# function: window k of the run holds cycles of one sign of phase error, sign * (-1)^k,
-# and its tail. A window of one cycle is the alternating form.
+# function: window k of the run, from start, holds cycles of the phase error phase_k and
+# its tail. The gain is taken between the windows of +phase and -phase, and each side's
+# own gain against the windows of no phase error where the run has them.
 proc bench_function {folder} {
-    set params [read_params $folder/function.par start window cycles windows phase sign]
+    set params [read_params $folder/function.par start window cycles windows]
     set table [read_table $folder/function.dat current]
     dict with params {}
     if {![string is integer -strict $cycles] || $cycles < 1} { fail "function.par: cycles must be a whole number, 1 or more" }
-    if {![string is integer -strict $windows] || $windows < 2 || $windows % 2} { fail "function.par: windows must be even and 2 or more" }
-    if {$window <= 0 || $phase <= 0} { fail "function.par: window and phase must be positive" }
-    if {$sign != 1 && $sign != -1} { fail "function.par: sign must be 1 or -1" }
-    set times [dict get $table scale]
-    set currents [dict get $table current]
-    set leading 0.0
-    set lagging 0.0
-    for {set index 0} {$index < $windows} {incr index} {
-        set begin [expr {$start + $index * $window}]
-        set charge [integrate $times $currents $begin [expr {$begin + $window}]]
-        if {($index % 2 == 0) == ($sign > 0)} {
-            set leading [expr {$leading + $charge}]
-        } else {
-            set lagging [expr {$lagging + $charge}]
-        }
-    }
-    set count [expr {$windows / 2 * $cycles}]
-    figure q_lead_fc [expr {1e15 * $leading / $count}]
-    figure q_lag_fc [expr {1e15 * $lagging / $count}]
-    figure gain_ua [expr {1e6 * ($leading - $lagging) / $count / (2.0 * $phase)}]
-}
-
-# model_blocks: the model's parameters from the block runs. The fixed-gate sweeps give
-# each side's current against OUT in both modes; the pulses of one side at a time, OUT
-# held at the set point, give the delays from the pin's 50 % point to the current's and
-# each width's switching charge, Q(w) - I(setpoint) (w + delay_off - delay_on), and 1 ns
-# pulses with OUT held near the side's rail its knee charge. Writes
-# model_params.txt in the folder, in the model's format.
-proc bench_model_blocks {folder} {
-    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count levels]
-    dict with params {}
-    if {![string is integer -strict $count] || $count < 2} { fail "model_blocks.par: count must be a whole number, 2 or more" }
-    if {![string is integer -strict $levels] || $levels < 2} { fail "model_blocks.par: levels must be a whole number, 2 or more" }
-    set knee_levels {}
-    for {set index 1} {$index <= $levels} {incr index} {
-        if {![dict exists $params level_$index]} { fail "model_blocks.par has no level_$index" }
-        lappend knee_levels [dict get $params level_$index]
-    }
-    set widths {}
-    for {set index 1} {$index <= $count} {incr index} {
-        if {![dict exists $params width_$index]} { fail "model_blocks.par has no width_$index" }
-        set width [dict get $params width_$index]
-        if {$width <= 0 || ($index > 1 && $width <= [lindex $widths end])} { fail "model_blocks.par: widths must be positive and rise" }
-        if {$lead + $width >= $slot} { fail "model_blocks.par: width_$index does not fit its slot" }
-        lappend widths $width
-    }
-
-    # Currents against OUT, UP into OUT and DN out of it, both positive
-    set voltages ""
-    foreach mode {0 1} {
-        foreach side {up dn} {
-            set table [read_table $folder/dc_fixed_sel${mode}_$side.dat out current]
-            set out [dict get $table out]
-            if {$voltages eq ""} {
-                set voltages $out
-            } elseif {[llength $out] != [llength $voltages]} {
-                fail "dc_fixed_sel${mode}_$side.dat has another voltage grid"
-            } else {
-                foreach a $out b $voltages {
-                    if {abs($a - $b) > 1e-6} { fail "dc_fixed_sel${mode}_$side.dat has another voltage grid" }
-                }
-            }
-            set sign [expr {$side eq "up" ? 1.0 : -1.0}]
-            set values {}
-            foreach current [dict get $table current] { lappend values [expr {$sign * $current}] }
-            set level [interpolate $voltages $values $setpoint]
-            if {$level <= 0} { fail "the $side current at the set point is not positive in mode $mode: $level A" }
-            dict set tables $mode $side $values
-            dict set on_levels $mode $side $level
-        }
-    }
-    for {set index 1} {$index < [llength $voltages]} {incr index} {
-        if {[lindex $voltages $index] <= [lindex $voltages $index-1]} { fail "the sweep's voltages do not rise" }
-    }
-
-    # Pulses: slot 0 quiet, then for each side a pulse that is not measured and count
-    # slots of widths with OUT at the set point. Knees: slot 0 quiet, then for each side a
-    # pulse that is not measured, two runs of levels slots of 1 ns pulses with OUT held
-    # at each level from the side's own rail, IDLE at the set point in the first and at
-    # OUT's level in the second.
-    set side_slots [expr {1 + 2 * $levels}]
-    foreach mode {0 1} {
-        set table [read_table $folder/pulses_sel$mode.dat up dn iup idn]
-        set times [dict get $table scale]
-        set knee_table [read_table $folder/knees_sel$mode.dat up dn iup idn out hold]
-        set knee_times [dict get $knee_table scale]
-
-        # Output capacitance: the holding source's charge from 0.5 ns before each slot of
-        # the first run of levels to 1 ns into it, against OUT's step, fitted through zero
-        set outs [dict get $knee_table out]
-        set holds [dict get $knee_table hold]
-        set numerator 0.0
-        set denominator 0.0
-        foreach first [list 2 [expr {2 + $side_slots}]] {
-            for {set offset 0} {$offset < $levels} {incr offset} {
-                set begin [expr {($first + $offset) * $slot}]
-                set step [expr {[interpolate $knee_times $outs [expr {$begin + 1e-9}]] - [interpolate $knee_times $outs [expr {$begin - 1e-9}]]}]
-                set charge [expr {-[integrate $knee_times $holds [expr {$begin - 0.5e-9}] [expr {$begin + 1e-9}]]}]
-                set numerator [expr {$numerator + $charge * $step}]
-                set denominator [expr {$denominator + $step * $step}]
-            }
-        }
-        if {$denominator < 1e-4} { fail "mode $mode: OUT does not step in the runs of levels" }
-        dict set capacitances $mode [expr {$numerator / $denominator}]
-
-        foreach side {up dn} current_name {iup idn} first [list 2 [expr {$count + 3}]] knee_first [list 2 [expr {2 + $side_slots}]] {
-            set pin_name $side
-            set pins [dict get $table $pin_name]
-            set currents [dict get $table $current_name]
-            set level [dict get $on_levels $mode $side]
-            set baseline [integrate $times $currents 0.0 $slot]
-            set charges {}
-            set on_delays {}
-            set off_delays {}
-            for {set offset 0} {$offset < $count} {incr offset} {
-                set width [lindex $widths $offset]
-                set begin [expr {($first + $offset) * $slot}]
-                set pulses [switching $side $times $pins $currents [expr {$vdd / 2}] [expr {$level / 2}] $begin [expr {$begin + $slot}]]
-                if {[llength $pulses] != 1} { fail "mode $mode: [llength $pulses] $side pulses in the slot from $begin s, not one" }
-                lassign [lindex $pulses 0] rise fall current_on current_off
-                if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - $width) > 50e-12} {
-                    fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
-                }
-                lappend charges [expr {[integrate $times $currents $begin [expr {$begin + $slot}]] - $baseline}]
-                if {$width >= 1e-9} {
-                    lappend on_delays [expr {$current_on - $rise}]
-                    lappend off_delays [expr {$current_off - $fall}]
-                }
-            }
-            if {![llength $on_delays]} { fail "no pulse of 1 ns or more to take the delays from" }
-            set delay_on [expr {[tcl::mathop::+ {*}$on_delays] / [llength $on_delays]}]
-            set delay_off [expr {[tcl::mathop::+ {*}$off_delays] / [llength $off_delays]}]
-            if {$delay_on < 0 || $delay_off < 0} { fail "mode $mode: a negative $side delay" }
-            set switching_charges {}
-            foreach width $widths charge $charges {
-                lappend switching_charges [expr {$charge - $level * ($width + $delay_off - $delay_on)}]
-            }
-            dict set delays $mode $side [list $delay_on $delay_off]
-            dict set switched $mode $side $switching_charges
-
-            # Knee charge: what a 1 ns pulse with OUT near the rail delivers with IDLE at
-            # the set point, less what it delivers with IDLE at OUT's level. The units'
-            # joined drain follows OUT into the knee and is given back from IDLE after
-            # turn-off. Both runs see the same steps of OUT, whose charge onto this side's
-            # output drains cancels, and each is taken from 1 ns into its slot.
-            set knee {}
-            for {set offset 0} {$offset < $levels} {incr offset} {
-                set out [lindex $knee_levels $offset]
-                if {$side eq "up"} { set out [expr {$vdd - $out}] }
-                set charges {}
-                set knee_pins [dict get $knee_table $pin_name]
-                set knee_currents [dict get $knee_table $current_name]
-                foreach index [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]] {
-                    # Only the pin's pulse is checked here: the charge needs no current edge,
-                    # and near the rail the current may not reach half its level
-                    set begin [expr {$index * $slot}]
-                    set edges {}
-                    foreach {time direction} [crossings $knee_times $knee_pins [expr {$vdd / 2}]] {
-                        if {$time >= $begin && $time < $begin + $slot} { lappend edges $time $direction }
-                    }
-                    if {[llength $edges] != 4 || [lindex $edges 1] != 1 || [lindex $edges 3] != -1} {
-                        fail "mode $mode: no single $side pulse in the slot from $begin s"
-                    }
-                    set rise [lindex $edges 0]
-                    set fall [lindex $edges 2]
-                    if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - 1e-9) > 50e-12} {
-                        fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
-                    }
-                    lappend charges [integrate $knee_times $knee_currents [expr {$begin + 1e-9}] [expr {$begin + $slot}]]
-                }
-                lappend knee [list $out [expr {[lindex $charges 0] - [lindex $charges 1]}]]
-            }
-            set knee [lsort -real -index 0 $knee]
-
-            # With OUT at the set point the two runs are the same pulse, so the knee charge
-            # is zero there by its definition. A set point beyond the levels closes the table.
-            set first_out [lindex $knee 0 0]
-            set last_out [lindex $knee end 0]
-            if {$setpoint > $last_out} { lappend knee [list $setpoint 0.0] }
-            if {$setpoint < $first_out} { set knee [linsert $knee 0 [list $setpoint 0.0]] }
-            dict set knees $mode $side $knee
-        }
-    }
-
-    # Parameter file
-    set lines [list "points [llength $voltages]"]
-    for {set index 0} {$index < [llength $voltages]} {incr index} {
-        set row [format %.6f [lindex $voltages $index]]
-        foreach mode {0 1} {
-            foreach side {up dn} { append row [format " %.9e" [lindex [dict get $tables $mode $side] $index]] }
-        }
-        lappend lines $row
-    }
-    lappend lines "delays 4"
-    foreach mode {0 1} {
-        foreach side {up dn} number {0 1} {
-            lassign [dict get $delays $mode $side] delay_on delay_off
-            lappend lines [format "%d %d %.3f %.3f" $mode $number [expr {1e12 * $delay_on}] [expr {1e12 * $delay_off}]]
-        }
-    }
-    lappend lines "widths $count"
-    for {set index 0} {$index < $count} {incr index} {
-        set row [format %.3f [expr {1e12 * [lindex $widths $index]}]]
-        foreach mode {0 1} {
-            foreach side {up dn} { append row [format " %.6e" [lindex [dict get $switched $mode $side] $index]] }
-        }
-        lappend lines $row
-    }
-    set capacitance [expr {([dict get $capacitances 0] + [dict get $capacitances 1]) / 2}]
-    if {$capacitance <= 0} { fail "the output capacitance is not positive: $capacitance F" }
-    lappend lines [format "output %.6e" $capacitance]
-    foreach side {up dn} number {0 1} {
-        lappend lines "knee $number [llength [dict get $knees 0 $side]]"
-        foreach row0 [dict get $knees 0 $side] row1 [dict get $knees 1 $side] {
-            lappend lines [format "%.6f %.6e %.6e" [lindex $row0 0] [lindex $row0 1] [lindex $row1 1]]
-        }
-    }
-    set channel [open $folder/model_params.txt w]
-    puts $channel [join $lines \n]
-    close $channel
-
-    figure output_ff [expr {1e15 * $capacitance}]
-    foreach mode {0 1} suffix {"" _half} {
-        foreach side {up dn} {
-            lassign [dict get $delays $mode $side] delay_on delay_off
-            figure ${side}_current${suffix}_ua [expr {1e6 * [dict get $on_levels $mode $side]}]
-            figure ${side}_delay_on${suffix}_ps [expr {1e12 * $delay_on}]
-            figure ${side}_delay_off${suffix}_ps [expr {1e12 * $delay_off}]
-            figure ${side}_switching${suffix}_fc [expr {1e15 * [lindex [dict get $switched $mode $side] 0]}]
-            set edge [expr {$side eq "up" ? [lindex [dict get $knees $mode $side] end 1] : [lindex [dict get $knees $mode $side] 0 1]}]
-            figure ${side}_knee${suffix}_fc [expr {1e15 * $edge}]
-        }
-    }
-}
-
-# model: the charge per cycle of each measured window from the transistor run (the load
-# current over the window, divided by the cycles) against the model's, and the largest
-# difference over the windows.
-proc model_charges {folder} {
-    set params [read_params $folder/model.par start window cycles windows]
-    dict with params {}
-    if {![string is integer -strict $cycles] || $cycles < 1} { fail "model.par: cycles must be a whole number, 1 or more" }
-    if {![string is integer -strict $windows] || $windows < 1} { fail "model.par: windows must be a whole number, 1 or more" }
-    if {$window <= 0} { fail "model.par: window must be positive" }
-    set table [read_table $folder/model.dat current]
+    if {![string is integer -strict $windows] || $windows < 2} { fail "function.par: windows must be a whole number, 2 or more" }
+    if {$window <= 0} { fail "function.par: window must be positive" }
+    set phases [numbered $params $folder/function.par phase $windows]
     set times [dict get $table scale]
     set currents [dict get $table current]
 
-    set path $folder/model_windows.txt
-    if {![file readable $path]} { fail "no model result $path" }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set model {}
-    foreach line $lines {
-        if {![regexp {^\s*(\d+)\s+(\S+)\s*$} $line -> index charge] || ![string is double -strict $charge]
-                || [string match -nocase *nan* $charge] || $index != [llength $model]} {
-            fail "$path: cannot read the line '$line'"
-        }
-        lappend model $charge
+    # Charge per cycle for each phase error, averaged over its windows
+    set charges [dict create]
+    foreach phase $phases {
+        set key [format %.6g $phase]
+        if {![dict exists $charges $key]} { dict set charges $key {} }
     }
-    if {[llength $model] != $windows} { fail "$path holds [llength $model] windows, not $windows" }
-
-    set rows {}
     for {set index 0} {$index < $windows} {incr index} {
-        set key phase_[expr {$index + 1}]
-        if {![dict exists $params $key]} { fail "model.par has no $key" }
         set begin [expr {$start + $index * $window}]
-        set transistor [expr {[integrate $times $currents $begin [expr {$begin + $window}]] / $cycles}]
-        lappend rows [list [dict get $params $key] $transistor [lindex $model $index]]
+        set charge [expr {[integrate $times $currents $begin [expr {$begin + $window}]] / $cycles}]
+        dict lappend charges [format %.6g [lindex $phases $index]] $charge
     }
-    return $rows
-}
-
-proc bench_model {folder} {
-    set worst -1.0
-    foreach row [model_charges $folder] {
-        lassign $row phase transistor model
-        set error [expr {abs($model - $transistor)}]
-        if {$error > $worst} {
-            set worst $error
-            set worst_phase $phase
+    set magnitudes [lsort -unique -real [lmap key [dict keys $charges] {expr {abs($key)}}]]
+    set magnitudes [lsearch -all -inline -not -exact -real $magnitudes 0.0]
+    if {[llength $magnitudes] != 1} { fail "function.par: the windows hold [llength $magnitudes] magnitudes of phase error, not one" }
+    set phase [lindex $magnitudes 0]
+    foreach name {lead lag zero} key [list [format %.6g $phase] [format %.6g [expr {-$phase}]] 0] {
+        if {[dict exists $charges $key]} {
+            set values [dict get $charges $key]
+            set q($name) [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
         }
     }
-    figure error_fc [expr {1e15 * $worst}]
-    figure worst_phase_ns [expr {1e9 * $worst_phase}]
-}
-
-# Loop gain from a series voltage probe Vi (from the loop's input b to its output a, with
-# the shunt current probe off) and a shunt current probe into a (with Vi at 0). The decks
-# write a = v(a), b = v(b) and vi = i(Vi), so Tv = -a/b, Ti = -(1 + vi)/vi and
-# T = (Tv Ti - 1)/(Tv + Ti + 2).
-proc loop_gain {voltage_table current_table} {
-    set frequencies [dict get $voltage_table scale]
-    if {$frequencies ne [dict get $current_table scale]} { fail "the two probe runs have different frequencies" }
-    set gains {}
-    foreach ar [dict get $voltage_table a.re] ai [dict get $voltage_table a.im] \
-            br [dict get $voltage_table b.re] bi [dict get $voltage_table b.im] \
-            ir [dict get $current_table vi.re] ii [dict get $current_table vi.im] {
-        lassign [complex_divide [expr {-$ar}] [expr {-$ai}] $br $bi] tvr tvi
-        lassign [complex_divide [expr {-1.0 - $ir}] [expr {-$ii}] $ir $ii] tir tii
-        set numerator_re [expr {$tvr * $tir - $tvi * $tii - 1.0}]
-        set numerator_im [expr {$tvr * $tii + $tvi * $tir}]
-        lappend gains [complex_divide $numerator_re $numerator_im [expr {$tvr + $tir + 2.0}] [expr {$tvi + $tii}]]
+    foreach name {lead lag} {
+        if {![info exists q($name)]} { fail "function.par: no window of the $name phase error" }
     }
-    return [list $frequencies $gains]
-}
 
-proc complex_divide {ar ai br bi} {
-    set denominator [expr {$br * $br + $bi * $bi}]
-    if {$denominator == 0} { fail "a probe quantity is zero" }
-    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
-}
-
-# Phase margin at the first fall of |T| through 1. The phase is unwrapped from the lowest
-# frequency, where it is taken between -270 and 90 degrees: a loop whose gain is negative
-# there (positive feedback) starts near -180 degrees and gets a margin near 0 or below.
-# A loop gain below 1 from the lowest frequency on has no crossover, because the servo is
-# not regulating (a latched loop sits at a rail). That loop has no margin, and is given
-# -180 degrees, which fails any limit, with a note. A margin is reported within (-180, 180]
-# degrees.
-proc phase_margin {frequencies gains} {
-    set pi [expr {acos(-1)}]
-    set previous_phase ""
-    foreach frequency $frequencies gain $gains {
-        lassign $gain re im
-        set magnitude [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
-        if {$previous_phase eq ""} {
-            if {$phase > 90.0} { set phase [expr {$phase - 360.0}] }
-        } else {
-            set phase [expr {$phase + 360.0 * round(($previous_phase - $phase) / 360.0)}]
-            if {$previous_magnitude >= 1.0 && $magnitude < 1.0} {
-                set share [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
-                set crossing [expr {$previous_frequency * pow($frequency / $previous_frequency, $share)}]
-                set crossing_phase [expr {$previous_phase + $share * ($phase - $previous_phase)}]
-                # A phase that has turned upward past a full turn is the same phase: the
-                # margin is taken within (-180, 180] degrees.
-                set margin [expr {180.0 + $crossing_phase}]
-                set margin [expr {$margin - 360.0 * ceil(($margin - 180.0) / 360.0)}]
-                return [list $margin $crossing]
-            }
-        }
-        set previous_phase $phase
-        set previous_magnitude $magnitude
-        set previous_frequency $frequency
+    figure q_lead_fc [expr {1e15 * $q(lead)}]
+    figure q_lag_fc [expr {1e15 * $q(lag)}]
+    figure gain_ua [expr {1e6 * ($q(lead) - $q(lag)) / (2.0 * $phase)}]
+    if {[info exists q(zero)]} {
+        figure q_zero_fc [expr {1e15 * $q(zero)}]
+        figure gain_up_ua [expr {1e6 * ($q(lead) - $q(zero)) / $phase}] "(UP's own, from the leading and zero trains)"
+        figure gain_dn_ua [expr {1e6 * ($q(zero) - $q(lag)) / $phase}] "(DN's own, from the zero and lagging trains)"
     }
-    if {[lindex $gains 0] ne "" && hypot(([lindex $gains 0 0]), ([lindex $gains 0 1])) < 1.0} {
-        return {-180.0 ""}
-    }
-    fail "the loop gain stays above 1 up to [lindex $frequencies end] Hz"
 }
 
 proc bench_loop {folder} {
@@ -890,7 +421,7 @@ proc bench_noise {folder} {
 
 # MAIN
 
-# Sourced by the datasheet's plot script for its readers and loop-gain code alone
+# Sourced by the datasheet's plot script, which reads every mismatch sample
 if {[info script] ne $::argv0} return
 
 if {[llength $argv] < 1 || [llength $argv] > 2} { fail "usage: figures.tcl BENCH \[FOLDER\]" }
@@ -910,8 +441,6 @@ switch -- $bench {
     loop - buffer { bench_loop $folder }
     startup { bench_startup $folder }
     noise { bench_noise $folder }
-    model_blocks { bench_model_blocks $folder }
-    model { bench_model $folder }
     sel_change { bench_sel_change $folder }
     default { fail "no bench named $bench" }
 }

@@ -1,12 +1,10 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh benches/model.tcl, as signoff's model bench (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_DIR, SIGNOFF_VDD and optionally SIGNOFF_VPOS and SIGNOFF_SEL set)
-# Characterises the pump's blocks at the run's corner, runs the real-number model in
-# Icarus on the loop filter, and compares its charge per cycle with one transistor run of
-# the same trains.
+# SIGNOFF_DIR, SIGNOFF_VDD, and SIGNOFF_VPOS and SIGNOFF_SEL if set), or
+# tclsh benches/model.tcl model_blocks|model FOLDER for the figures of a folder's tables
 
 set root [pwd]
-source [file join $root benches figures.tcl]
+source [file join $root benches waveform.tcl]
 
 proc environment {name {default ""}} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
@@ -63,18 +61,40 @@ proc pin_sources {up_edges dn_edges vdd} {
     return "* PULSES\nVUP upsource 0 pwl(\n[pin_pwl $up_edges $vdd] )\nRUP upsource up 1k\nVDN dnsource 0 pwl(\n[pin_pwl $dn_edges $vdd] )\nRDN dnsource dn 1k"
 }
 
-# Control lines for each mode, since ngspice does not put a variable into a file name
+# A deck of pulses of one side at a time in both modes, with the side currents sensed,
+# OUT held by the holding lines and the measure lines run before the pulses
+proc side_deck {name title idle holding measure stop} {
+    return [spice $name "* Opatrak model: $title
+.param sel=0
+$::preamble
+
+[pin_sources $::up_edges $::dn_edges $::vdd]
+
+XDUT vdd 0 iref up dn sel out outu outd rep rep idle $idle opatrak_open
+VSENSEUP outu out 0
+VSENSEDN out outd 0
+$holding
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-6
+$measure
+save v(upsource) v(dnsource) i(vsenseup) i(vsensedn) v(out) i(vhold)
+[pulse_runs $name $stop]
+.endc
+.end"]
+}
+
+# Control lines for each mode, since ngspice does not put a variable into a file name.
+# reset drops the options that the option command set, so they are set again after it.
 proc pulse_runs {name stop} {
     set lines {}
     foreach mode {0 1} {
-        lappend lines "alterparam sel=$mode" reset "tran 10p $stop 0 20p" \
-            "let up = v(upsource)" "let dn = v(dnsource)" "let iup = i(vsenseup)" "let idn = i(vsensedn)"
-        if {$name eq "knees"} {
-            lappend lines "let out = v(out)" "let hold = i(vhold)" "wrdata ${name}_sel$mode.dat up dn iup idn out hold"
-        } else {
-            lappend lines "wrdata ${name}_sel$mode.dat up dn iup idn"
-        }
-        lappend lines "destroy all"
+        lappend lines "alterparam sel=$mode" reset "option method=gear reltol=1e-6" "tran 10p $stop 0 100p" \
+            "let up = v(upsource)" "let dn = v(dnsource)" "let iup = i(vsenseup)" "let idn = i(vsensedn)" \
+            "let out = v(out)" "let hold = i(vhold)" "wrdata ${name}_sel$mode.dat up dn iup idn out hold" "destroy all"
     }
     return [join $lines \n]
 }
@@ -89,6 +109,275 @@ proc sweep_runs {} {
     }
     return [join $lines \n]
 }
+
+# CHARACTERISATION AND COMPARISON
+
+# model_blocks: the model's parameters from the block runs. The fixed-gate sweeps give
+# each side's current against OUT in both modes; the pulses of one side at a time, OUT
+# held at the set point, give the delays from the pin's 50 % point to the current's and
+# each width's switching charge, Q(w) - I(setpoint) (w + delay_off - delay_on), and 1 ns
+# pulses with OUT held near the side's rail its knee charge. Writes
+# model_params.txt in the folder, in the model's format.
+proc bench_model_blocks {folder} {
+    set params [read_params $folder/model_blocks.par vdd setpoint slot lead count levels]
+    dict with params {}
+    if {![string is integer -strict $count] || $count < 2} { fail "model_blocks.par: count must be a whole number, 2 or more" }
+    if {![string is integer -strict $levels] || $levels < 2} { fail "model_blocks.par: levels must be a whole number, 2 or more" }
+    set knee_levels [numbered $params model_blocks.par level $levels]
+    set widths [numbered $params model_blocks.par width $count]
+    foreach width $widths previous [linsert [lrange $widths 0 end-1] 0 0.0] {
+        if {$width <= $previous} { fail "model_blocks.par: widths must be positive and rise" }
+        if {$lead + $width >= $slot} { fail "model_blocks.par: the width $width does not fit its slot" }
+    }
+
+    # Currents against OUT, UP into OUT and DN out of it, both positive
+    set voltages ""
+    foreach mode {0 1} {
+        foreach side {up dn} {
+            set table [read_table $folder/dc_fixed_sel${mode}_$side.dat out current]
+            set out [dict get $table out]
+            if {$voltages eq ""} {
+                set voltages $out
+            } elseif {[llength $out] != [llength $voltages]} {
+                fail "dc_fixed_sel${mode}_$side.dat has another voltage grid"
+            } else {
+                foreach a $out b $voltages {
+                    if {abs($a - $b) > 1e-6} { fail "dc_fixed_sel${mode}_$side.dat has another voltage grid" }
+                }
+            }
+            set sign [expr {$side eq "up" ? 1.0 : -1.0}]
+            set values {}
+            foreach current [dict get $table current] { lappend values [expr {$sign * $current}] }
+            set level [interpolate $voltages $values $setpoint]
+            if {$level <= 0} { fail "the $side current at the set point is not positive in mode $mode: $level A" }
+            dict set tables $mode $side $values
+            dict set on_levels $mode $side $level
+        }
+    }
+    for {set index 1} {$index < [llength $voltages]} {incr index} {
+        if {[lindex $voltages $index] <= [lindex $voltages $index-1]} { fail "the sweep's voltages do not rise" }
+    }
+
+    # Pulses: slot 0 quiet, then for each side a pulse that is not measured and count
+    # slots of widths with OUT at the set point. Knees: slot 0 quiet, then for each side a
+    # pulse that is not measured, two runs of levels slots of 1 ns pulses with OUT held
+    # at each level from the side's own rail, IDLE at the set point in the first and at
+    # OUT's level in the second.
+    set side_slots [expr {1 + 2 * $levels}]
+    foreach mode {0 1} {
+        set table [read_table $folder/pulses_sel$mode.dat up dn iup idn]
+        set times [dict get $table scale]
+        set knee_table [read_table $folder/knees_sel$mode.dat up dn iup idn out hold]
+        set knee_times [dict get $knee_table scale]
+
+        # Output capacitance: the holding source's charge from 0.5 ns before each slot of
+        # the first run of levels to 1 ns into it, against OUT's step, fitted through zero
+        set outs [dict get $knee_table out]
+        set holds [dict get $knee_table hold]
+        set numerator 0.0
+        set denominator 0.0
+        foreach first [list 2 [expr {2 + $side_slots}]] {
+            for {set offset 0} {$offset < $levels} {incr offset} {
+                set begin [expr {($first + $offset) * $slot}]
+                set step [expr {[interpolate $knee_times $outs [expr {$begin + 1e-9}]] - [interpolate $knee_times $outs [expr {$begin - 1e-9}]]}]
+                set charge [expr {-[integrate $knee_times $holds [expr {$begin - 0.5e-9}] [expr {$begin + 1e-9}]]}]
+                set numerator [expr {$numerator + $charge * $step}]
+                set denominator [expr {$denominator + $step * $step}]
+            }
+        }
+        if {$denominator < 1e-4} { fail "mode $mode: OUT does not step in the runs of levels" }
+        dict set capacitances $mode [expr {$numerator / $denominator}]
+
+        foreach side {up dn} current_name {iup idn} first [list 2 [expr {$count + 3}]] knee_first [list 2 [expr {2 + $side_slots}]] {
+            set pin_name $side
+            set pins [dict get $table $pin_name]
+            set currents [dict get $table $current_name]
+            set level [dict get $on_levels $mode $side]
+            set baseline [integrate $times $currents 0.0 $slot]
+            set charges {}
+            set on_delays {}
+            set off_delays {}
+            for {set offset 0} {$offset < $count} {incr offset} {
+                set width [lindex $widths $offset]
+                set begin [expr {($first + $offset) * $slot}]
+                set pulses [switching $side $times $pins $currents [expr {$vdd / 2}] [expr {$level / 2}] $begin [expr {$begin + $slot}]]
+                if {[llength $pulses] != 1} { fail "mode $mode: [llength $pulses] $side pulses in the slot from $begin s, not one" }
+                lassign [lindex $pulses 0] rise fall current_on current_off
+                if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - $width) > 50e-12} {
+                    fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
+                }
+                lappend charges [expr {[integrate $times $currents $begin [expr {$begin + $slot}]] - $baseline}]
+                if {$width >= 1e-9} {
+                    lappend on_delays [expr {$current_on - $rise}]
+                    lappend off_delays [expr {$current_off - $fall}]
+                }
+            }
+            if {![llength $on_delays]} { fail "no pulse of 1 ns or more to take the delays from" }
+            set delay_on [expr {[tcl::mathop::+ {*}$on_delays] / [llength $on_delays]}]
+            set delay_off [expr {[tcl::mathop::+ {*}$off_delays] / [llength $off_delays]}]
+            if {$delay_on < 0 || $delay_off < 0} { fail "mode $mode: a negative $side delay" }
+            set switching_charges {}
+            foreach width $widths charge $charges {
+                lappend switching_charges [expr {$charge - $level * ($width + $delay_off - $delay_on)}]
+            }
+            dict set delays $mode $side [list $delay_on $delay_off]
+            dict set switched $mode $side $switching_charges
+
+            # Knee charge: what a 1 ns pulse with OUT near the rail delivers with IDLE at
+            # the set point, less what it delivers with IDLE at OUT's level. The units'
+            # joined drain follows OUT into the knee and is given back from IDLE after
+            # turn-off. Both runs see the same steps of OUT, whose charge onto this side's
+            # output drains cancels, and each is taken from 1 ns into its slot.
+            set knee {}
+            for {set offset 0} {$offset < $levels} {incr offset} {
+                set out [lindex $knee_levels $offset]
+                if {$side eq "up"} { set out [expr {$vdd - $out}] }
+                set charges {}
+                set knee_pins [dict get $knee_table $pin_name]
+                set knee_currents [dict get $knee_table $current_name]
+                foreach index [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]] {
+                    # Only the pin's pulse is checked here: the charge needs no current edge,
+                    # and near the rail the current may not reach half its level
+                    set begin [expr {$index * $slot}]
+                    set edges {}
+                    foreach {time direction} [crossings $knee_times $knee_pins [expr {$vdd / 2}]] {
+                        if {$time >= $begin && $time < $begin + $slot} { lappend edges $time $direction }
+                    }
+                    if {[llength $edges] != 4 || [lindex $edges 1] != 1 || [lindex $edges 3] != -1} {
+                        fail "mode $mode: no single $side pulse in the slot from $begin s"
+                    }
+                    set rise [lindex $edges 0]
+                    set fall [lindex $edges 2]
+                    if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - 1e-9) > 50e-12} {
+                        fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
+                    }
+                    lappend charges [integrate $knee_times $knee_currents [expr {$begin + 1e-9}] [expr {$begin + $slot}]]
+                }
+                lappend knee [list $out [expr {[lindex $charges 0] - [lindex $charges 1]}]]
+            }
+            set knee [lsort -real -index 0 $knee]
+
+            # With OUT at the set point the two runs are the same pulse, so the knee charge
+            # is zero there by its definition. A set point beyond the levels closes the table.
+            set first_out [lindex $knee 0 0]
+            set last_out [lindex $knee end 0]
+            if {$setpoint > $last_out} { lappend knee [list $setpoint 0.0] }
+            if {$setpoint < $first_out} { set knee [linsert $knee 0 [list $setpoint 0.0]] }
+            dict set knees $mode $side $knee
+        }
+    }
+
+    # Parameter file
+    set lines [list "points [llength $voltages]"]
+    for {set index 0} {$index < [llength $voltages]} {incr index} {
+        set row [format %.6f [lindex $voltages $index]]
+        foreach mode {0 1} {
+            foreach side {up dn} { append row [format " %.9e" [lindex [dict get $tables $mode $side] $index]] }
+        }
+        lappend lines $row
+    }
+    lappend lines "delays 4"
+    foreach mode {0 1} {
+        foreach side {up dn} number {0 1} {
+            lassign [dict get $delays $mode $side] delay_on delay_off
+            lappend lines [format "%d %d %.3f %.3f" $mode $number [expr {1e12 * $delay_on}] [expr {1e12 * $delay_off}]]
+        }
+    }
+    lappend lines "widths $count"
+    for {set index 0} {$index < $count} {incr index} {
+        set row [format %.3f [expr {1e12 * [lindex $widths $index]}]]
+        foreach mode {0 1} {
+            foreach side {up dn} { append row [format " %.6e" [lindex [dict get $switched $mode $side] $index]] }
+        }
+        lappend lines $row
+    }
+    set capacitance [expr {([dict get $capacitances 0] + [dict get $capacitances 1]) / 2}]
+    if {$capacitance <= 0} { fail "the output capacitance is not positive: $capacitance F" }
+    lappend lines [format "output %.6e" $capacitance]
+    foreach side {up dn} number {0 1} {
+        lappend lines "knee $number [llength [dict get $knees 0 $side]]"
+        foreach row0 [dict get $knees 0 $side] row1 [dict get $knees 1 $side] {
+            lappend lines [format "%.6f %.6e %.6e" [lindex $row0 0] [lindex $row0 1] [lindex $row1 1]]
+        }
+    }
+    set channel [open $folder/model_params.txt w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    figure output_ff [expr {1e15 * $capacitance}]
+    foreach mode {0 1} suffix {"" _half} {
+        foreach side {up dn} {
+            lassign [dict get $delays $mode $side] delay_on delay_off
+            figure ${side}_current${suffix}_ua [expr {1e6 * [dict get $on_levels $mode $side]}]
+            figure ${side}_delay_on${suffix}_ps [expr {1e12 * $delay_on}]
+            figure ${side}_delay_off${suffix}_ps [expr {1e12 * $delay_off}]
+            figure ${side}_switching${suffix}_fc [expr {1e15 * [lindex [dict get $switched $mode $side] 0]}]
+            set edge [expr {$side eq "up" ? [lindex [dict get $knees $mode $side] end 1] : [lindex [dict get $knees $mode $side] 0 1]}]
+            figure ${side}_knee${suffix}_fc [expr {1e15 * $edge}]
+        }
+    }
+}
+
+# model: the charge per cycle of each measured window from the transistor run (the load
+# current over the window, divided by the cycles) against the model's, and the largest
+# difference over the windows.
+proc model_charges {folder} {
+    set params [read_params $folder/model.par start window cycles windows]
+    dict with params {}
+    if {![string is integer -strict $cycles] || $cycles < 1} { fail "model.par: cycles must be a whole number, 1 or more" }
+    if {![string is integer -strict $windows] || $windows < 1} { fail "model.par: windows must be a whole number, 1 or more" }
+    if {$window <= 0} { fail "model.par: window must be positive" }
+    set table [read_table $folder/model.dat current]
+    set times [dict get $table scale]
+    set currents [dict get $table current]
+
+    set path $folder/model_windows.txt
+    if {![file readable $path]} { fail "no model result $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set model {}
+    foreach line $lines {
+        if {![regexp {^\s*(\d+)\s+(\S+)\s*$} $line -> index charge] || ![string is double -strict $charge]
+                || [string match -nocase *nan* $charge] || $index != [llength $model]} {
+            fail "$path: cannot read the line '$line'"
+        }
+        lappend model $charge
+    }
+    if {[llength $model] != $windows} { fail "$path holds [llength $model] windows, not $windows" }
+
+    set rows {}
+    set begin $start
+    foreach phase [numbered $params model.par phase $windows] charge $model {
+        set transistor [expr {[integrate $times $currents $begin [expr {$begin + $window}]] / $cycles}]
+        lappend rows [list $phase $transistor $charge]
+        set begin [expr {$begin + $window}]
+    }
+    return $rows
+}
+
+proc bench_model {folder} {
+    set worst -1.0
+    foreach row [model_charges $folder] {
+        lassign $row phase transistor model
+        set error [expr {abs($model - $transistor)}]
+        if {$error > $worst} {
+            set worst $error
+            set worst_phase $phase
+        }
+    }
+    figure error_fc [expr {1e15 * $worst}]
+    figure worst_phase_ns [expr {1e9 * $worst_phase}]
+}
+
+# FIGURES OF A FOLDER, FOR THE KNOWN-ANSWER TESTS
+if {[llength $argv] == 2 && [lindex $argv 0] in {model_blocks model}} {
+    bench_[lindex $argv 0] [lindex $argv 1]
+    exit 0
+}
+if {[llength $argv]} { fail "usage: model.tcl \[model_blocks|model FOLDER\]" }
+
+# BENCH
 
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
@@ -137,32 +426,8 @@ foreach side {up dn} first [list 1 [expr {$count + 2}]] {
     }
 }
 set stop [expr {(3 + 2 * $count) * $slot + 1e-9}]
-set log [spice pulses "* Opatrak model: UP and DN pulses of one side at a time, OUT held
-.param sel=0
-$preamble
-
-[pin_sources $up_edges $dn_edges $vdd]
-
-* OUT HELD, SIDE CURRENTS SENSED
-XDUT vdd 0 iref up dn sel out outu outd rep rep idle idle opatrak_open
-VSENSEUP outu out 0
-VSENSEDN out outd 0
-VHOLD out 0 $setpoint
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=gear reltol=1e-6
-op
-let gate = v(xdut.upg)
-print gate
-let replica = v(rep)
-print replica
-save v(upsource) v(dnsource) i(vsenseup) i(vsensedn)
-[pulse_runs pulses $stop]
-.endc
-.end"]
+set log [side_deck pulses "UP and DN pulses of one side at a time, OUT held" idle "VHOLD out 0 $setpoint" \
+    "op\nlet gate = v(xdut.upg)\nprint gate\nlet replica = v(rep)\nprint replica" $stop]
 if {![regexp -line {^gate\s*=\s*(\S+)} $log -> gate] || ![string is double -strict $gate]} { fail "pulses.log: no operating point of the UP gate" }
 if {![regexp -line {^replica\s*=\s*(\S+)} $log -> replica] || abs($replica - $setpoint) > 5e-3} {
     fail "pulses.log: the replica drain is not held at the set point"
@@ -175,8 +440,10 @@ if {![regexp -line {^replica\s*=\s*(\S+)} $log -> replica] || abs($replica - $se
 # here IDLE is held by a source and the buffer's output is left open. For each side, a
 # 1 ns pulse that is not measured, then two runs of 1 ns pulses, one a slot, with OUT
 # stepped at each slot's start to each level from the side's rail: IDLE stays at the set
-# point in the first run and follows OUT in the second.
-set levels {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.6}
+# point in the first run and follows OUT in the second. The levels span the trains' own
+# swing, in which OUT keeps about 0.3 V from either rail; nearer the rail the model holds
+# the last level's charge.
+set levels {0.25 0.3 0.35 0.4 0.45 0.5 0.6}
 set level_count [llength $levels]
 set side_slots [expr {1 + 2 * $level_count}]
 set up_edges {}
@@ -200,30 +467,8 @@ foreach side {up dn} first [list 1 [expr {1 + $side_slots}]] {
     lappend idle $begin [lindex $idle end] [expr {$begin + 100e-12}] $setpoint
 }
 set stop [expr {(1 + 2 * $side_slots) * $slot + 1e-9}]
-spice knees "* Opatrak model: pulses of one side with OUT held near its rail, IDLE held
-.param sel=0
-$preamble
-
-[pin_sources $up_edges $dn_edges $vdd]
-
-* OUT AND IDLE HELD, SIDE CURRENTS SENSED
-XDUT vdd 0 iref up dn sel out outu outd rep rep idle drive opatrak_open
-VSENSEUP outu out 0
-VSENSEDN out outd 0
-VHOLD out 0 pwl(
-[format_pwl $hold] )
-VIDLE idle 0 pwl(
-[format_pwl $idle] )
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=gear reltol=1e-6
-save v(upsource) v(dnsource) i(vsenseup) i(vsensedn) v(out) i(vhold)
-[pulse_runs knees $stop]
-.endc
-.end"
+side_deck knees "pulses of one side with OUT held near its rail, IDLE held" drive \
+    "VHOLD out 0 pwl(\n[format_pwl $hold] )\nVIDLE idle 0 pwl(\n[format_pwl $idle] )" "" $stop
 
 # CURRENTS AGAINST OUT, UP GATE FIXED
 # Over one train the 27 kHz filter holds UPG where the replica set it, so the main UP
@@ -265,8 +510,7 @@ set lines [list "vdd = $vdd" "setpoint = $setpoint" "slot = $slot" "lead = $lead
 for {set index 0} {$index < $count} {incr index} { lappend lines "width_[expr {$index + 1}] = [lindex $widths $index]" }
 for {set index 0} {$index < $level_count} {incr index} { lappend lines "level_[expr {$index + 1}] = [lindex $levels $index]" }
 write_file model_blocks.par [join $lines \n]
-if {[catch {exec tclsh [file join $root benches figures.tcl] model_blocks $folder} printed]} { fail "model_blocks: $printed" }
-puts $printed
+bench_model_blocks $folder
 
 # TRAINS
 # As in the function bench: windows of four 100 MHz cycles of one phase error, each
@@ -298,13 +542,7 @@ spice model "* Opatrak model: trains of phase error on the loop filter, transist
 .include [file join $root benches load.inc]
 $preamble
 
-* PHASE DETECTOR PULSES
-VUP upsource 0 pwl(
-[pin_pwl $up_edges $vdd] )
-RUP upsource up 1k
-VDN dnsource 0 pwl(
-[pin_pwl $dn_edges $vdd] )
-RDN dnsource dn 1k
+[pin_sources $up_edges $dn_edges $vdd]
 
 XDUT vdd 0 iref up dn sel out opatrak
 VSENSE out load 0
@@ -322,7 +560,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vsense)
 option method=gear reltol=1e-6
-tran 10p $stop 0 20p
+tran 10p $stop 0 100p
 let current = i(vsense)
 wrdata model.dat current
 .endc
@@ -357,9 +595,7 @@ if {[catch {exec vvp -n model.vvp +params=model_params.txt +stimulus=model_stimu
     fail "the model's run failed: $message (see model_vvp.log)"
 }
 set channel [open model_vvp.log]
-set log [read $channel]
+if {[regexp -line {^.*(FATAL|fatal|error|Error).*$} [read $channel] found]} { fail "the model's run: $found" }
 close $channel
-if {[regexp -line {^.*(FATAL|fatal|error|Error).*$} $log found]} { fail "the model's run: $found" }
 
-if {[catch {exec tclsh [file join $root benches figures.tcl] model $folder} printed]} { fail "model: $printed" }
-puts $printed
+bench_model $folder

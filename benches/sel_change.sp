@@ -11,10 +11,12 @@ IREF vdd iref 20u
 RREF vdd iref 10meg
 
 * CURRENT SELECT
-* SEL leaves its sel level in cycle 6 and comes back in cycle 12, both times with 100 ps
+* SEL leaves its sel level in cycle 4 and comes back in cycle 10, both times with 100 ps
 * edges whose 50 % point is 2.55 ns into the cycle, the middle of the pulses at the pins.
 * The change is not timed against UP and DN, so it lands while both sides steer to OUT.
-VSEL selsource 0 pwl(0 {sel * vdd} 62.5n {sel * vdd} 62.6n {(1 - sel) * vdd} 122.5n {(1 - sel) * vdd} 122.6n {sel * vdd})
+* Six cycles lie between the changes, since the pump takes longer than four to settle in
+* the new mode: with four, the fall read 0.26 fC against 1.10 fC (tt, vpos 0.5).
+VSEL selsource 0 pwl(0 {sel * vdd} 42.5n {sel * vdd} 42.6n {(1 - sel) * vdd} 102.5n {(1 - sel) * vdd} 102.6n {sel * vdd})
 RSEL selsource sel 1k
 
 * PULSES
@@ -42,10 +44,11 @@ shell rm -f sel_change.dat sel_change.par
 * The charge error of a change is the net charge into the filter, i(vsense), over the
 * whole 10 ns cycle in which SEL crosses VDD/2 at the pin. Equal pulses give zero in
 * either mode, and the cycle before each change gives the steady figure for comparison.
-* Gear and reltol 1e-6 as in the charge bench. At 1e-5 and 1e-7 the charge error read
-* within 0.03 fC of it (tt, vpos 0.5: 2.317, 2.336 and 2.340 fC).
+* Gear, reltol 1e-6 and steps of 100 ps at most, as in the charge bench. At 1e-5 and 1e-7
+* the charge error read within 0.03 fC of 1e-6 (tt, vpos 0.5: 2.317, 2.336 and 2.340 fC,
+* with 10 ps steps throughout).
 option method=gear reltol=1e-6
-tran 10p 141n 0 10p
+tran 10p 111n 0 100p
 let current = i(vsense)
 let out = v(out)
 let selpin = v(sel)

@@ -15,6 +15,13 @@ reads it, the headroom at the range ends, a closed loop around the first circuit
 narrow pulses, and a first trial of the switches below per-group cascodes. No limit of
 the specification was eased for any of them.
 
+Findings 26 to 39 come from the review of the landed circuit (numbered 25 to 38 there),
+probed at corners and rates that no row ran, and from the review of the plan's revision
+that followed it. The rows that see them are built and run on the landed circuit. The
+circuit changes that answer findings 26 to 30, 34 and 37 are still to be made, and every
+row that the landed circuit misses stands in signoff/pending with its figure. Findings
+35 and 36 concern power-down, which is not built yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 30 24
@@ -228,3 +235,113 @@ the specification was eased for any of them.
        charge as it closes, so the joined drain does not dip (design notes).
      - function, narrow_gain, net_charge; the probe of the charge by path
        (signoff/probes/paths.toml)
+   * - 26
+     - The off OUT cascode does not turn off between pulses at ff_hot, so the charge per
+       cycle depends on the reference period: 300 ps pulses at OUT = 0.5 V give 7.95 fC
+       at 100 MHz and 10.02 fC at 25 MHz.
+     - high
+     - Open. The off cascode's source is to get a defined level that tracks the
+       cascode's threshold.
+     - the project's row narrow_net_charge_25mhz (300 ps pulses at 25 MHz, 10 fC or
+       less) in both configurations; the charge bench prints each side's tail, the
+       charge it delivers from 2 ns after its pin falls (tail_up_fc, tail_dn_fc)
+   * - 27
+     - The turn-off race is a PMOS edge against an NMOS edge, and no skewed corner was
+       run: 31.2 ps at sf and 39.0 ps at fs against the 20 ps row.
+     - high
+     - Open. Make-before-break is to come from a delay between the phases, with fast
+       opening edges on both sides.
+     - signoff/opatrak_skewed.toml (sf at 1.62 V and -40 C, fs at 1.98 V and 125 C)
+       with turnoff_skew, turnoff_skew_half, narrow_net_charge, net_charge, narrow_gain,
+       narrow_gain_up, narrow_gain_dn and function; turnoff_skew_half in
+       signoff/opatrak.toml too
+   * - 28
+     - The UP cascodes are in triode at the top of the range when hot (V_SD 0.183 V
+       against V_dsat 0.197 V at ff_hot, OUT at VDD - 0.5 V).
+     - medium
+     - Open. VCU and VCD are to come from a replica of the stack, with the cascodes
+       resized.
+     - function at vpos 1 in both configurations
+   * - 29
+     - Inside a 300 ps pulse the current never settles, so the narrow-pulse gain is set
+       by the turn-on transient and its fixed kick.
+     - medium
+     - Open, with findings 26 and 27.
+     - narrow_gain, narrow_gain_up and narrow_gain_dn at every corner of both
+       configurations
+   * - 30
+     - The gain rows average UP and DN, so one side can miss while the row passes (UP
+       88.3 uA and DN 98.4 uA at ff_hot, vpos 0, where the row reads 93.3 uA).
+     - medium
+     - Each side's own gain from trains of +100 ps, 0 and -100 ps of phase error, each
+       signed train after one of no error.
+     - the project's rows narrow_gain_up and narrow_gain_dn (90 to 110 uA) in both
+       configurations; known-answer cases function_sides and function_sides_swapped
+   * - 31
+     - Lesser points: the delay and skew crossings could take a turn-on spike for the
+       current's rise; start-up was run from a 10 us ramp only; the amplifiers' fold
+       sources and the reference copy have almost no room at ff_hot; the datasheet gave
+       no IREF tolerance, IREF pin voltage or reference rate; the core's switch and
+       cascode rows are neither mirrored nor dummied.
+     - low
+     - The current's rise is now the last rise through half its on-level before its
+       fall. The datasheet gives the reference rates, the IREF tolerance and the IREF
+       pin voltage at every corner of both configurations. The ramp, the fold sources,
+       the reference copy and the layout are open.
+     - known-answer case charge_turn_on_spike; the dc bench's iref_v
+   * - 32
+     - CI took 38 min 53 s against its 30 minute aim, most of it in the transient
+       benches at 10 ps steps over 20 cycles and in the model fault.
+     - medium
+     - Steps of 100 ps at most between the edges, where the step limit alone bound,
+       fewer settling cycles, and fewer knee levels in the model bench, each shown
+       against the former run (design notes, bench cost).
+     - the CI wall time in each landing's note; the design notes' table of bench CPU
+       time
+   * - 33
+     - Power has 7 % of margin at tt (1.027 mW), and the buffer's class-A output stage
+       takes 150 uA of it.
+     - low
+     - Open. The buffer's output current is to be cut where its phase margin allows.
+     - power at tt
+   * - 34
+     - Whatever keeps an off OUT cascode near conduction feeds OUT for the whole cycle,
+       and a clamp cannot hold a standing current of 50 nA.
+     - high
+     - A keep-alive, if one is used, is to be a scaled copy of the units in the replica
+       in the same ratio.
+     - the project's row off_current (current into OUT with UP and DN low, 50 nA or
+       less over 0.5 V to VDD - 0.5 V) in both configurations; known-answer cases
+       dc_off_low_end and dc_off_high_end
+   * - 35
+     - In power-down the lvt UP units leak their joined drains up to VDD, and OUT takes
+       16.6 nA at ff_hot.
+     - high
+     - Open, with power-down. Each joined drain is to be pulled to its far rail in
+       power-down.
+     - none yet: power-down has no circuit or row
+   * - 36
+     - The power-down edges move the cascode gate lines and put 13 to 15 fC on OUT.
+     - medium
+     - Open, with power-down. VCU and VCD are to stay near their levels in power-down.
+     - none yet: power-down has no circuit or row
+   * - 37
+     - 50 mV over V_dsat does not fit the stack at ff_hot: -23 mV (UP) and -10 mV (DN)
+       at 0.4 V and VDD - 0.4 V.
+     - medium
+     - Open. Each cascode is to be saturated at 0.5 V and VDD - 0.5 V at every corner.
+     - function at vpos 0 and 1; headroom
+   * - 38
+     - The new rows would about double the transient load while reltol is at its
+       converged floor.
+     - medium
+     - As finding 32. Each bench's CPU time was tabled before the skewed configuration
+       was added.
+     - as finding 32
+   * - 39
+     - A plain keep-alive of 1 uA a path with the bootstrap MIMs removed made the delays
+       290 to 475 ps and the skew 72 to 170 ps, and left 403 nA into OUT between 25 MHz
+       pulses.
+     - high
+     - Recorded so that the form is not taken again without trying it by path.
+     - narrow_net_charge_25mhz, turnoff_skew, off_current

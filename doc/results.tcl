@@ -58,7 +58,7 @@ proc split_row {line} {
 # INPUTS
 # Each configuration's verdict and table rows, as lists of cells
 
-set configurations {opatrak opatrak_core}
+set configurations {opatrak opatrak_core opatrak_skewed}
 foreach name $configurations {
     set report [json::json2dict [read_file $root/build/signoff/$name/report.json]]
     if {![dict exists $report verdict]} { fail "build/signoff/$name/report.json has no verdict" }
@@ -81,7 +81,9 @@ foreach name $configurations {
 # Each configuration's figures by row and corner, from spec/values.csv: the least and the
 # greatest value at each corner, over its output positions (or the one figure there)
 set corners {tt ss_cold ff_hot}
+set skewed_corners {sf fs}
 foreach name $configurations {
+    set allowed [expr {$name eq "opatrak_skewed" ? $skewed_corners : $corners}]
     set lines [split [string trim [read_file $root/build/signoff/$name/spec/values.csv]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { fail "build/signoff/$name/spec/values.csv has no header" }
     set order($name) {}
@@ -90,7 +92,7 @@ foreach name $configurations {
             fail "$name: cannot read the figure '$line'"
         }
         set corner [lindex [split [string trim $where {"}] { ,}] 0]
-        if {$corner ni $corners} { fail "$name: the figure '$line' is at no corner of $corners" }
+        if {$corner ni $allowed} { fail "$name: the figure '$line' is at no corner of $allowed" }
         if {![string is double -strict $value]} { fail "$name: the figure '$line' has no number" }
         if {$key ni $order($name)} { lappend order($name) $key }
         set units($name,$key) $unit
@@ -98,9 +100,20 @@ foreach name $configurations {
     }
 }
 
-# The charge bench's pin-to-current delays at each corner, OUT at VDD/2, from its log
-foreach corner $corners {
-    set log $root/build/signoff/opatrak/spec/charge/${corner}_vpos_0.5/post.log
+# The charge bench's pin-to-current delays at each corner of both configurations, OUT at
+# VDD/2, and the dc bench's IREF pin voltage, from their logs
+proc configuration_of {corner} {
+    return [expr {$corner in $::skewed_corners ? "opatrak_skewed" : "opatrak"}]
+}
+foreach corner [concat $corners $skewed_corners] {
+    set log $root/build/signoff/[configuration_of $corner]/spec/dc/$corner/post.log
+    foreach line [split [read_file $log] \n] {
+        if {[regexp {^iref_v = (\S+)} $line -> value]} { set iref($corner) $value }
+    }
+    if {![info exists iref($corner)] || ![string is double -strict $iref($corner)]} { fail "$log has no iref_v" }
+}
+foreach corner [concat $corners $skewed_corners] {
+    set log $root/build/signoff/[configuration_of $corner]/spec/charge/${corner}_vpos_0.5/post.log
     foreach line [split [read_file $log] \n] {
         if {[regexp {^(delay_(up|dn)_(on|off)_ps|skew_signed_ps) = (\S+)} $line -> key - - value]} {
             set delay($corner,$key) $value
@@ -111,11 +124,21 @@ foreach corner $corners {
     }
 }
 
+proc iref_table {} {
+    upvar corners corners skewed_corners skewed_corners iref iref
+    set rule "=======  ============"
+    set text "$rule\ncorner   IREF pin, V\n$rule\n"
+    foreach corner [concat $corners $skewed_corners] {
+        append text "[format %-7s $corner]  [format %.3f $iref($corner)]\n"
+    }
+    return "$text$rule\n"
+}
+
 proc delay_table {} {
-    upvar corners corners delay delay
+    upvar corners corners skewed_corners skewed_corners delay delay
     set rule "=======  =====  ======  =====  ======  =============="
     set text "$rule\ncorner   UP on  UP off  DN on  DN off  turn-off skew\n$rule\n"
-    foreach corner $corners {
+    foreach corner [concat $corners $skewed_corners] {
         set cells [list [format %-7s $corner]]
         foreach key {delay_up_on_ps delay_up_off_ps delay_dn_on_ps delay_dn_off_ps} width {5 6 5 6} {
             lappend cells [format %-${width}s [format %.0f $delay($corner,$key)]]
@@ -196,14 +219,15 @@ proc model_table {} {
 
 proc figure_text {value} { return [format %.4g $value] }
 
-proc corner_table {} {
-    upvar configurations configurations order order units units figures figures corners corners
-    set text ".. list-table::\n   :header-rows: 1\n   :widths: 28 18 18 18 8\n\n   * - row\n"
+proc corner_table {names corners} {
+    upvar order order units units figures figures
+    set widths [expr {[llength $corners] == 3 ? "28 18 18 18 8" : "36 24 24 8"}]
+    set text ".. list-table::\n   :header-rows: 1\n   :widths: $widths\n\n   * - row\n"
     foreach corner $corners { append text "     - $corner\n" }
     append text "     - unit\n"
-    foreach name $configurations {
+    foreach name $names {
         foreach key $order($name) {
-            set label [expr {$name eq "opatrak" ? $key : "$name: $key"}]
+            set label [expr {$name eq "opatrak_core" ? "$name: $key" : $key}]
             append text "   * - $label\n"
             foreach corner $corners {
                 if {![info exists figures($name,$key,$corner)]} { append text "     - not set here\n"; continue }
@@ -219,13 +243,16 @@ proc corner_table {} {
 }
 
 # TEXT
-set intro "From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF $verdict(opatrak)) and\
-signoff/opatrak_core.toml (verdict SIGNOFF $verdict(opatrak_core)), $run, at the corners tt\
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V,\
-125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and\
-VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance\
-only) with the other blocks as schematics, which the status column calls the schematic.\
-The core's own row, core_mismatch, runs in the same way in the second configuration."
+set intro "From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF $verdict(opatrak)),\
+signoff/opatrak_core.toml (verdict SIGNOFF $verdict(opatrak_core)) and\
+signoff/opatrak_skewed.toml (verdict SIGNOFF $verdict(opatrak_skewed)), $run, at the corners\
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V,\
+125 C, low), and in the skewed configuration at sf (1.62 V, -40 C, high) and fs (1.98 V,\
+125 C, low), at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V)\
+where a row runs them. Every row simulates the extracted core (Magic, capacitance only)\
+with the other blocks as schematics, which the status column calls the schematic. The\
+core's own row, core_mismatch, runs in the same way in the second configuration. Rows\
+named opatrak_skewed are those of the skewed configuration."
 
 proc markdown_table {rows} {
     set text "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -251,8 +278,9 @@ set pending {}
 foreach line [split [read_file $root/signoff/pending] \n] {
     if {[regexp {^(\S+)\s} $line -> key]} { lappend pending $key }
 }
-set status "Verdict: SIGNOFF $verdict(opatrak) on signoff/opatrak.toml and SIGNOFF\
-$verdict(opatrak_core) on signoff/opatrak_core.toml ($run); only SIGNOFF PASS is signed off.  \n"
+set status "Verdict: SIGNOFF $verdict(opatrak) on signoff/opatrak.toml, SIGNOFF\
+$verdict(opatrak_core) on signoff/opatrak_core.toml and SIGNOFF $verdict(opatrak_skewed) on\
+signoff/opatrak_skewed.toml ($run); only SIGNOFF PASS is signed off.  \n"
 append status "Extracted: the core (opatrak_core, Magic, capacitance only), in every row; the other\
 blocks run as schematics.  \n"
 append status "Pending (signoff/pending): [expr {[llength $pending] ? [join $pending {, }] : {none}}]."
@@ -270,7 +298,9 @@ set intro [join [split $intro \n] { }]
 # The core configuration's rows are named as such, since one reads like a row of the whole
 set core_rows {}
 foreach cells $rows(opatrak_core) { lappend core_rows [lreplace $cells 0 0 "opatrak_core alone: [lindex $cells 0]"] }
-set tables [concat $rows(opatrak) $core_rows]
+set skewed_rows {}
+foreach cells $rows(opatrak_skewed) { lappend skewed_rows [lreplace $cells 0 0 "opatrak_skewed: [lindex $cells 0]"] }
+set tables [concat $rows(opatrak) $core_rows $skewed_rows]
 replace_section $root/README.md "<!-- status: begin -->" "<!-- status: end -->" "$status\n"
 replace_section $root/README.md "<!-- results: written by doc/results.tcl -->" "<!-- results end -->" \
     "\n$intro\n\n[markdown_table $tables]\n"
@@ -280,11 +310,17 @@ replace_section $root/doc/datasheet.rst ".. corners: written by doc/results.tcl"
     "\nThe same run, each row's figures at each corner: the least and the greatest over the\
 output positions that the row runs, or its one figure there (mismatch: the sigma of the\
 samples at tt); \"not set here\" where the specification sets the row at other corners\
-only.\n\n[corner_table]\n"
+only.\n\n[corner_table {opatrak opatrak_core} $corners]\n"
+replace_section $root/doc/datasheet.rst ".. skewed: written by doc/results.tcl" ".. skewed end" \
+    "\nThe skewed configuration of the same run, each row's figures at sf and fs, as above:\n\n[corner_table opatrak_skewed $skewed_corners]\n"
+replace_section $root/doc/datasheet.rst ".. reference: written by doc/results.tcl" ".. reference end" \
+    "\nThe IREF pin's voltage with the 20 uA reference flowing, from the dc bench of the same\
+run (UP on, OUT at 0.3 V):\n\n[iref_table]\n"
 replace_section $root/doc/datasheet.rst ".. delays: written by doc/results.tcl" ".. delays end" \
     "\nPin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing\
-to its side's current at half its level, and the turn-off skew, UP's current crossing less\
-DN's in time (charge bench of the same run):\n\n[delay_table]\n"
+to its side's current at half its settled level (the last rise before its fall, so that a\
+turn-on spike is not taken for it), and the turn-off skew, UP's current crossing less\
+DN's in time (charge bench of the same run, sf and fs from the skewed configuration):\n\n[delay_table]\n"
 
 replace_section $root/doc/datasheet.rst ".. noise: written by doc/results.tcl" ".. noise end" \
     "\nOutput noise current at 1 MHz by block, both sources on, OUT held at VDD/2, tt: the root\

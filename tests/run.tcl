@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh tests/run.tcl
-# Known-answer tests of the benches' own measurements (benches/figures.tcl). A case is a
-# deck in tests/cases, run by ngspice on ideal sources, or a folder of written tables.
+# Known-answer tests of the benches' own measurements (benches/figures.tcl, and the model's
+# in benches/model.tcl). A case is a deck in tests/cases, run by ngspice on ideal sources,
+# or a folder of written tables.
 # Cases named in tests/misses are known misses: they are run and listed, and do not fail.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -88,6 +89,8 @@ proc run_case {case work} {
     foreach bench [lsort -unique [lmap item $wanted {lindex $item 0}]] {
         if {$bench eq "testbench"} {
             lassign [run_testbench $work] status output
+        } elseif {$bench in {model_blocks model}} {
+            set status [catch {exec tclsh benches/model.tcl $bench $work 2>@1} output]
         } else {
             set status [catch {exec tclsh benches/figures.tcl $bench $work 2>@1} output]
         }

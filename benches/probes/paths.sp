@@ -9,7 +9,7 @@ destroy all
 save i(vsense) v(out) v(xdut.idle) v(xdut.xpump.xcore.jua) v(xdut.xpump.xcore.suoa) v(xdut.xpump.xcore.jda) v(xdut.xpump.xcore.sdoa) v.xdut.xpump.xcore.vsunita#branch v.xdut.xpump.xcore.vsuouta#branch v.xdut.xpump.xcore.vsuidlea#branch v.xdut.xpump.xcore.vsdnita#branch v.xdut.xpump.xcore.vsdouta#branch v.xdut.xpump.xcore.vsdidlea#branch
 shell rm -f paths.dat
 option method=gear reltol=1e-6
-tran 10p 321n 0 20p
+tran 10p 401n 0 100p
 let load = i(vsense)
 let up_units = v.xdut.xpump.xcore.vsunita#branch
 let up_out = v.xdut.xpump.xcore.vsuouta#branch

@@ -5,10 +5,10 @@
 # which is the group's share of the charge gain (ideally its units' current times 1 ns).
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root benches figures.tcl]
+source [file join $root benches waveform.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set params [read_params $folder/function.par start window cycles windows phase]
+set params [read_params $folder/function.par start window cycles windows]
 set table [read_table $folder/paths.dat load up_units up_out up_idle dn_units dn_out dn_idle]
 dict with params {}
 set times [dict get $table scale]
@@ -19,8 +19,11 @@ proc per_cycle {name begin} {
     upvar times times table table window window cycles cycles
     return [expr {1e15 * [integrate $times [dict get $table $name] $begin [expr {$begin + $window}]] / $cycles}]
 }
+set phases [numbered $params $folder/function.par phase $windows]
+set phase [lindex $phases 0]
 set lead $start
-set lag [expr {$start + $window}]
+set lag [expr {$start + [lsearch -exact -real $phases [expr {-$phase}]] * $window}]
+if {$phase <= 0 || $lag < $start} { fail "function.par: the first window does not lead, or no window lags" }
 foreach name {load up_units up_out up_idle dn_units dn_out dn_idle} {
     set first [per_cycle $name $lead]
     set second [per_cycle $name $lag]

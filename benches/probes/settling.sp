@@ -10,7 +10,7 @@ destroy all
 save v(xdut.xcore.suoa) v(xdut.xcore.sdoa) v.xdut.xcore.vsunita#branch v.xdut.xcore.vsuouta#branch v.xdut.xcore.vsdnita#branch v.xdut.xcore.vsdouta#branch
 shell rm -f settling.dat
 option method=gear reltol=1e-6
-tran 10p 201n 0 10p
+tran 10p $&stoptime 0 100p
 let up_units = v.xdut.xcore.vsunita#branch
 let up_out = v.xdut.xcore.vsuouta#branch
 let dn_units = v.xdut.xcore.vsdnita#branch

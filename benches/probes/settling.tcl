@@ -3,10 +3,10 @@
 # From the table that benches/probes/settling.sp writes: group A's OUT-path current less
 # its units' current (the part that comes from the nodes between them), and the OUT-path
 # cascode's source less its value 0.9 ns into the pulse, at set times after each pulse's
-# nominal 50 % point (2.05 ns into its cycle), averaged over the ten measured cycles.
+# nominal 50 % point (2.05 ns into its cycle), averaged over the measured cycles.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root benches figures.tcl]
+source [file join $root benches waveform.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
 set params [read_params $folder/charge.par start cycles period]

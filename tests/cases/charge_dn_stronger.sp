@@ -25,7 +25,7 @@ BIDLE idle 0 V = v(load) + 3m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 201n 0 10p
+tran 1p 203n 0 10p
 let current = i(vsense)
 let supply = i(vdd)
 let out = v(pump)

@@ -22,7 +22,7 @@ BRIPPLE ripple 0 V = 0.9 + abs(sin(3.14159265358979 * time / 10n)) * ((time >= 5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 201n 0 10p
+tran 1p 203n 0 10p
 let current = i(vsense)
 let supply = i(vdd)
 let out = v(ripple)

@@ -31,7 +31,13 @@ echo "start = 40e-9" > function.par
 echo "window = 10e-9" >> function.par
 echo "cycles = 1" >> function.par
 echo "windows = 8" >> function.par
-echo "phase = 1e-9" >> function.par
-echo "sign = 1" >> function.par
+echo "phase_1 = 1e-9" >> function.par
+echo "phase_2 = -1e-9" >> function.par
+echo "phase_3 = 1e-9" >> function.par
+echo "phase_4 = -1e-9" >> function.par
+echo "phase_5 = 1e-9" >> function.par
+echo "phase_6 = -1e-9" >> function.par
+echo "phase_7 = 1e-9" >> function.par
+echo "phase_8 = -1e-9" >> function.par
 .endc
 .end

@@ -33,7 +33,7 @@ echo "start = 160e-9" > function.par
 echo "window = 80e-9" >> function.par
 echo "cycles = 4" >> function.par
 echo "windows = 2" >> function.par
-echo "phase = $&phase" >> function.par
-echo "sign = 1" >> function.par
+echo "phase_1 = $&phase" >> function.par
+echo "phase_2 = -$&phase" >> function.par
 .endc
 .end

@@ -26,6 +26,7 @@ wrdata dc_up.dat out current idle
 echo "vdd = 1.8" > dc.par
 echo "lo = 0.5" >> dc.par
 echo "hi = 1.3" >> dc.par
+echo "iref = 0.75" >> dc.par
 echo "headroom_lo = 0.4" >> dc.par
 echo "headroom_hi = 1.4" >> dc.par
 alterparam upon=0
@@ -36,5 +37,12 @@ let out = v(pump)
 let current = i(vsense)
 let idle = v(idle)
 wrdata dc_dn.dat out current idle
+alterparam dnon=0
+reset
+dc vsweep 0 1 0.01
+let out = v(pump)
+let current = i(vsense)
+let idle = v(idle)
+wrdata dc_off.dat out current idle
 .endc
 .end
