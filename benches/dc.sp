@@ -4,13 +4,14 @@
 .param upon=1 dnon=0
 .param lo=0.3 hi={vdd - 0.3} step=0.025
 .param offsweep=1
+.param iref=20u
 .csparam offsweep={offsweep}
 .include ../cells/opatrak.spice
 .include load.inc
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
-IREF vdd iref 20u
+IREF vdd iref {iref}
 RREF vdd iref 10meg
 
 * CURRENT SELECT

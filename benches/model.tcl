@@ -3,7 +3,7 @@
 # SIGNOFF_DIR, SIGNOFF_VDD, and SIGNOFF_VPOS and SIGNOFF_SEL if set), or
 # tclsh benches/model.tcl model_blocks|model FOLDER for the figures of a folder's tables
 
-set root [pwd]
+set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches waveform.tcl]
 
 proc environment {name {default ""}} {
@@ -18,12 +18,19 @@ proc write_file {path text} {
     close $channel
 }
 
-# Runs a deck in the run folder. ngspice's exit status misses some failures, so its log
-# is searched as well.
-proc spice {name text} {
+# Starts a deck in the run folder and returns its channel; spice_finish waits for it.
+# ngspice's exit status misses some failures, so its log is searched as well.
+proc spice_start {name text} {
     write_file $::folder/$name.sp $text
-    set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-    set channel [open $::folder/$name.log]
+    return [open "|ngspice -b -o $name.log $name.sp 2>@1" r]
+}
+
+proc spice_finish {name channel} {
+    set printed [read $channel]
+    set status [catch {close $channel} message]
+    set channel [open $::folder/$name.log a+]
+    puts -nonewline $channel $printed
+    seek $channel 0
     set log [read $channel]
     close $channel
     if {$status || [regexp -line {^(Error|ERROR|error).*$} $log found] || [regexp -line {^.*(singular matrix|Timestep too small|failed).*$} $log found]} {
@@ -63,12 +70,12 @@ proc pin_sources {up_edges dn_edges vdd} {
 
 # A deck of pulses of one side at a time in both modes, with the side currents sensed,
 # OUT held by the holding lines and the measure lines run before the pulses
-proc side_deck {name title idle holding measure stop} {
-    return [spice $name "* Opatrak model: $title
+proc side_deck {title up_edges dn_edges idle holding measure runs} {
+    return "* Opatrak model: $title
 .param sel=0
 $::preamble
 
-[pin_sources $::up_edges $::dn_edges $::vdd]
+[pin_sources $up_edges $dn_edges $::vdd]
 
 XDUT vdd 0 iref up dn sel out outu outd rep rep idle $idle opatrak_open
 VSENSEUP outu out 0
@@ -82,9 +89,9 @@ set wr_vecnames
 option method=gear reltol=1e-6
 $measure
 save v(upsource) v(dnsource) i(vsenseup) i(vsensedn) v(out) i(vhold)
-[pulse_runs $name $stop]
+$runs
 .endc
-.end"]
+.end"
 }
 
 # Control lines for each mode, since ngspice does not put a variable into a file name.
@@ -136,18 +143,12 @@ proc bench_model_blocks {folder} {
         foreach side {up dn} {
             set table [read_table $folder/dc_fixed_sel${mode}_$side.dat out current]
             set out [dict get $table out]
-            if {$voltages eq ""} {
-                set voltages $out
-            } elseif {[llength $out] != [llength $voltages]} {
+            if {$voltages eq ""} { set voltages $out }
+            if {[llength $out] != [llength $voltages] || [tcl::mathfunc::max 0 {*}[lmap a $out b $voltages {expr {abs($a - $b)}}]] > 1e-6} {
                 fail "dc_fixed_sel${mode}_$side.dat has another voltage grid"
-            } else {
-                foreach a $out b $voltages {
-                    if {abs($a - $b) > 1e-6} { fail "dc_fixed_sel${mode}_$side.dat has another voltage grid" }
-                }
             }
             set sign [expr {$side eq "up" ? 1.0 : -1.0}]
-            set values {}
-            foreach current [dict get $table current] { lappend values [expr {$sign * $current}] }
+            set values [lmap current [dict get $table current] {expr {$sign * $current}}]
             set level [interpolate $voltages $values $setpoint]
             if {$level <= 0} { fail "the $side current at the set point is not positive in mode $mode: $level A" }
             dict set tables $mode $side $values
@@ -189,8 +190,7 @@ proc bench_model_blocks {folder} {
         dict set capacitances $mode [expr {$numerator / $denominator}]
 
         foreach side {up dn} current_name {iup idn} first [list 2 [expr {$count + 3}]] knee_first [list 2 [expr {2 + $side_slots}]] {
-            set pin_name $side
-            set pins [dict get $table $pin_name]
+            set pins [dict get $table $side]
             set currents [dict get $table $current_name]
             set level [dict get $on_levels $mode $side]
             set baseline [integrate $times $currents 0.0 $slot]
@@ -216,12 +216,8 @@ proc bench_model_blocks {folder} {
             set delay_on [expr {[tcl::mathop::+ {*}$on_delays] / [llength $on_delays]}]
             set delay_off [expr {[tcl::mathop::+ {*}$off_delays] / [llength $off_delays]}]
             if {$delay_on < 0 || $delay_off < 0} { fail "mode $mode: a negative $side delay" }
-            set switching_charges {}
-            foreach width $widths charge $charges {
-                lappend switching_charges [expr {$charge - $level * ($width + $delay_off - $delay_on)}]
-            }
             dict set delays $mode $side [list $delay_on $delay_off]
-            dict set switched $mode $side $switching_charges
+            dict set switched $mode $side [lmap width $widths charge $charges {expr {$charge - $level * ($width + $delay_off - $delay_on)}}]
 
             # Knee charge: what a 1 ns pulse with OUT near the rail delivers with IDLE at
             # the set point, less what it delivers with IDLE at OUT's level. The units'
@@ -229,12 +225,12 @@ proc bench_model_blocks {folder} {
             # turn-off. Both runs see the same steps of OUT, whose charge onto this side's
             # output drains cancels, and each is taken from 1 ns into its slot.
             set knee {}
+            set knee_pins [dict get $knee_table $side]
+            set knee_currents [dict get $knee_table $current_name]
             for {set offset 0} {$offset < $levels} {incr offset} {
                 set out [lindex $knee_levels $offset]
                 if {$side eq "up"} { set out [expr {$vdd - $out}] }
                 set charges {}
-                set knee_pins [dict get $knee_table $pin_name]
-                set knee_currents [dict get $knee_table $current_name]
                 foreach index [list [expr {$knee_first + $offset}] [expr {$knee_first + $levels + $offset}]] {
                     # Only the pin's pulse is checked here: the charge needs no current edge,
                     # and near the rail the current may not reach half its level
@@ -246,8 +242,7 @@ proc bench_model_blocks {folder} {
                     if {[llength $edges] != 4 || [lindex $edges 1] != 1 || [lindex $edges 3] != -1} {
                         fail "mode $mode: no single $side pulse in the slot from $begin s"
                     }
-                    set rise [lindex $edges 0]
-                    set fall [lindex $edges 2]
+                    lassign $edges rise - fall
                     if {abs($rise - $begin - $lead) > 50e-12 || abs($fall - $rise - 1e-9) > 50e-12} {
                         fail "mode $mode: the $side pulse in the slot from $begin s is not the one set ($rise to $fall s)"
                     }
@@ -361,10 +356,7 @@ proc bench_model {folder} {
     foreach row [model_charges $folder] {
         lassign $row phase transistor model
         set error [expr {abs($model - $transistor)}]
-        if {$error > $worst} {
-            set worst $error
-            set worst_phase $phase
-        }
+        if {$error > $worst} { lassign [list $error $phase] worst worst_phase }
     }
     figure error_fc [expr {1e15 * $worst}]
     figure worst_phase_ns [expr {1e9 * $worst_phase}]
@@ -405,33 +397,10 @@ set preamble [join [list \
     "VSEL selsource 0 {sel * vdd}" \
     "RSEL selsource sel 1k"] \n]
 
-# PULSES OF ONE SIDE, OUT HELD
-# The whole pump with OUT held at the set point by a source, in both modes. Slot 0 is
-# quiet, then for each side a 1 ns pulse that is not measured and one pulse a slot for
-# each width. Each side's first pulse after a long idle time takes back 15 to 20 fC more
-# at turn-on (tt, first trial), so every measured pulse follows one of its own side a
-# slot earlier, as in a 100 MHz train.
+# The knee pulses and the trains need no operating point, so each runs in a process of
+# its own beside the pulses and the sweeps.
 set slot 10e-9
 set lead 2e-9
-set widths {0.3e-9 0.5e-9 1e-9 2e-9 3e-9}
-set count [llength $widths]
-set up_edges {}
-set dn_edges {}
-foreach side {up dn} first [list 1 [expr {$count + 2}]] {
-    set rise [expr {$first * $slot + $lead}]
-    lappend ${side}_edges $rise [expr {$rise + 1e-9}]
-    for {set index 0} {$index < $count} {incr index} {
-        set rise [expr {($first + 1 + $index) * $slot + $lead}]
-        lappend ${side}_edges $rise [expr {$rise + [lindex $widths $index]}]
-    }
-}
-set stop [expr {(3 + 2 * $count) * $slot + 1e-9}]
-set log [side_deck pulses "UP and DN pulses of one side at a time, OUT held" idle "VHOLD out 0 $setpoint" \
-    "op\nlet gate = v(xdut.upg)\nprint gate\nlet replica = v(rep)\nprint replica" $stop]
-if {![regexp -line {^gate\s*=\s*(\S+)} $log -> gate] || ![string is double -strict $gate]} { fail "pulses.log: no operating point of the UP gate" }
-if {![regexp -line {^replica\s*=\s*(\S+)} $log -> replica] || abs($replica - $setpoint) > 5e-3} {
-    fail "pulses.log: the replica drain is not held at the set point"
-}
 
 # KNEE PULSES
 # With OUT near a side's rail its cascode leaves saturation and the units' joined drain
@@ -467,8 +436,94 @@ foreach side {up dn} first [list 1 [expr {1 + $side_slots}]] {
     lappend idle $begin [lindex $idle end] [expr {$begin + 100e-12}] $setpoint
 }
 set stop [expr {(1 + 2 * $side_slots) * $slot + 1e-9}]
-side_deck knees "pulses of one side with OUT held near its rail, IDLE held" drive \
-    "VHOLD out 0 pwl(\n[format_pwl $hold] )\nVIDLE idle 0 pwl(\n[format_pwl $idle] )" "" $stop
+set knee_run [spice_start knees [side_deck "pulses of one side with OUT held near its rail, IDLE held" \
+    $up_edges $dn_edges drive "VHOLD out 0 pwl(\n[format_pwl $hold] )\nVIDLE idle 0 pwl(\n[format_pwl $idle] )" "" \
+    [pulse_runs knees $stop]]]
+
+# TRAINS
+# As in the function bench: windows of four 100 MHz cycles of one phase error, each
+# followed by 40 ns without pulses, the filter capacitor restored to the set point from
+# 40 ns to 70 ns of each window. The shorter pulse is 300 ps wide, as from a phase
+# detector with a short reset, so that small phase errors give narrow pulses. Both pulses
+# of a cycle end together 4 ns into it. Window 0 is not measured; the signs alternate.
+set window 80e-9
+set cycles 4
+set width 300e-12
+set phases {0 0.1e-9 -0.1e-9 0.3e-9 -0.3e-9 1e-9 -1e-9 2e-9 -2e-9 0}
+set up_edges {}
+set dn_edges {}
+set events {}
+for {set index 0} {$index < [llength $phases]} {incr index} {
+    set phase [lindex $phases $index]
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set end [expr {$index * $window + $cycle * 10e-9 + 4e-9}]
+        set up_rise [expr {$end - $width - max($phase, 0.0)}]
+        set dn_rise [expr {$end - $width - max(-$phase, 0.0)}]
+        lappend up_edges $up_rise $end
+        lappend dn_edges $dn_rise $end
+        lappend events [list $up_rise up] [list $dn_rise dn] [list $end off]
+    }
+}
+set stop [expr {[llength $phases] * $window + 1e-9}]
+set train_run [spice_start model "* Opatrak model: trains of phase error on the loop filter, transistors
+.param sel=$sel
+.include [file join $root benches load.inc]
+$preamble
+
+[pin_sources $up_edges $dn_edges $vdd]
+
+XDUT vdd 0 iref up dn sel out opatrak
+VSENSE out load 0
+.ic v(out)=$setpoint v(filter)=$setpoint
+
+* FILTER RESTORED IN EACH TAIL
+VSET setpoint 0 $setpoint
+VRESTORE restore 0 pulse(0 1 40n 1p 1p 30n 80n)
+SRESTORE filter setpoint restore 0 restoring
+.model restoring sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vsense)
+option method=gear reltol=1e-6
+tran 10p $stop 0 100p
+let current = i(vsense)
+wrdata model.dat current
+.endc
+.end"]
+
+set lines [list "start = $window" "window = $window" "cycles = $cycles" "windows = [expr {[llength $phases] - 1}]"]
+for {set index 1} {$index < [llength $phases]} {incr index} { lappend lines "phase_$index = [lindex $phases $index]" }
+write_file model.par [join $lines \n]
+
+# PULSES OF ONE SIDE, OUT HELD
+# The whole pump with OUT held at the set point by a source, in both modes. Slot 0 is
+# quiet, then for each side a 1 ns pulse that is not measured and one pulse a slot for
+# each width. Each side's first pulse after a long idle time takes back 15 to 20 fC more
+# at turn-on (tt, first trial), so every measured pulse follows one of its own side a
+# slot earlier, as in a 100 MHz train.
+set widths {0.3e-9 0.5e-9 1e-9 2e-9 3e-9}
+set count [llength $widths]
+set up_edges {}
+set dn_edges {}
+foreach side {up dn} first [list 1 [expr {$count + 2}]] {
+    set rise [expr {$first * $slot + $lead}]
+    lappend ${side}_edges $rise [expr {$rise + 1e-9}]
+    for {set index 0} {$index < $count} {incr index} {
+        set rise [expr {($first + 1 + $index) * $slot + $lead}]
+        lappend ${side}_edges $rise [expr {$rise + [lindex $widths $index]}]
+    }
+}
+set stop [expr {(3 + 2 * $count) * $slot + 1e-9}]
+set log [spice_finish pulses [spice_start pulses [side_deck "UP and DN pulses of one side at a time, OUT held" \
+    $up_edges $dn_edges idle "VHOLD out 0 $setpoint" \
+    "op\nlet gate = v(xdut.upg)\nprint gate\nlet replica = v(rep)\nprint replica" [pulse_runs pulses $stop]]]]
+if {![regexp -line {^gate\s*=\s*(\S+)} $log -> gate] || ![string is double -strict $gate]} { fail "pulses.log: no operating point of the UP gate" }
+if {![regexp -line {^replica\s*=\s*(\S+)} $log -> replica] || abs($replica - $setpoint) > 5e-3} {
+    fail "pulses.log: the replica drain is not held at the set point"
+}
 
 # CURRENTS AGAINST OUT, UP GATE FIXED
 # Over one train the 27 kHz filter holds UPG where the replica set it, so the main UP
@@ -476,7 +531,7 @@ side_deck knees "pulses of one side with OUT held near its rail, IDLE held" driv
 # and UPG held at the operating point and OUT swept.
 set low 0.1
 set high [expr {$vdd - 0.1}]
-spice currents "* Opatrak model: each side's current against OUT with the UP gate fixed
+spice_finish currents [spice_start currents "* Opatrak model: each side's current against OUT with the UP gate fixed
 .param sel=0 upon=1 dnon=0
 $preamble
 
@@ -504,71 +559,16 @@ set wr_singlescale
 set wr_vecnames
 [sweep_runs]
 .endc
-.end"
+.end"]
+
+spice_finish knees $knee_run
+spice_finish model $train_run
 
 set lines [list "vdd = $vdd" "setpoint = $setpoint" "slot = $slot" "lead = $lead" "count = $count" "levels = $level_count"]
 for {set index 0} {$index < $count} {incr index} { lappend lines "width_[expr {$index + 1}] = [lindex $widths $index]" }
 for {set index 0} {$index < $level_count} {incr index} { lappend lines "level_[expr {$index + 1}] = [lindex $levels $index]" }
 write_file model_blocks.par [join $lines \n]
 bench_model_blocks $folder
-
-# TRAINS
-# As in the function bench: windows of four 100 MHz cycles of one phase error, each
-# followed by 40 ns without pulses, the filter capacitor restored to the set point from
-# 40 ns to 70 ns of each window. The shorter pulse is 300 ps wide, as from a phase
-# detector with a short reset, so that small phase errors give narrow pulses. Both pulses
-# of a cycle end together 4 ns into it. Window 0 is not measured; the signs alternate.
-set window 80e-9
-set cycles 4
-set width 300e-12
-set phases {0 0.1e-9 -0.1e-9 0.3e-9 -0.3e-9 1e-9 -1e-9 2e-9 -2e-9 0}
-set up_edges {}
-set dn_edges {}
-set events {}
-for {set index 0} {$index < [llength $phases]} {incr index} {
-    set phase [lindex $phases $index]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set end [expr {$index * $window + $cycle * 10e-9 + 4e-9}]
-        set up_rise [expr {$end - $width - max($phase, 0.0)}]
-        set dn_rise [expr {$end - $width - max(-$phase, 0.0)}]
-        lappend up_edges $up_rise $end
-        lappend dn_edges $dn_rise $end
-        lappend events [list $up_rise up] [list $dn_rise dn] [list $end off]
-    }
-}
-set stop [expr {[llength $phases] * $window + 1e-9}]
-spice model "* Opatrak model: trains of phase error on the loop filter, transistors
-.param sel=$sel
-.include [file join $root benches load.inc]
-$preamble
-
-[pin_sources $up_edges $dn_edges $vdd]
-
-XDUT vdd 0 iref up dn sel out opatrak
-VSENSE out load 0
-.ic v(out)=$setpoint v(filter)=$setpoint
-
-* FILTER RESTORED IN EACH TAIL
-VSET setpoint 0 $setpoint
-VRESTORE restore 0 pulse(0 1 40n 1p 1p 30n 80n)
-SRESTORE filter setpoint restore 0 restoring
-.model restoring sw vt=0.5 vh=0.1 ron=10 roff=1e12
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save i(vsense)
-option method=gear reltol=1e-6
-tran 10p $stop 0 100p
-let current = i(vsense)
-wrdata model.dat current
-.endc
-.end"
-
-set lines [list "start = $window" "window = $window" "cycles = $cycles" "windows = [expr {[llength $phases] - 1}]"]
-for {set index 1} {$index < [llength $phases]} {incr index} { lappend lines "phase_$index = [lindex $phases $index]" }
-write_file model.par [join $lines \n]
 
 # MODEL
 # The same edges at their 50 % points, as the model's inputs

@@ -24,7 +24,7 @@ pin    direction  function
 =====  =========  ==========================================================
 VDD    supply     1.62 V to 1.98 V
 VSS    supply     ground
-IREF   input      20 uA reference current into the pin, from VDD
+IREF   input      20 uA reference current into the pin, from VDD; about 0.75 V
 UP     input      UP request from the phase detector, CMOS level, active high
 DN     input      DN request from the phase detector, CMOS level, active high
 SEL    input      static CMOS level: low for 100 uA, high for 50 uA
@@ -45,6 +45,21 @@ narrow-pulse rows run at every corner and output position (net charge of equal p
 and the gain for 100 ps of phase error). Each side's output current starts about 200 to
 290 ps after its pin rises (delay table below), so a narrower pulse delivers much less
 than its width times the current. Pulses narrower than 300 ps were not run.
+
+The rows cover reference rates from 25 MHz to 100 MHz: every row with pulses runs at
+100 MHz, and the net charge of 300 ps pulses also at 25 MHz, where the charge that the
+off paths give after a pulse has the whole cycle to arrive (each side's tail, printed by
+the charge bench). Rates in between were not run.
+
+The pump current is a 5x copy of IREF, with no trim, so it follows the reference. At tt
+the dc bench with IREF at 19 uA and 21 uA read 95.2 uA to 95.4 uA and 105.0 uA to
+105.2 uA (``signoff sim signoff/opatrak.toml dc --corner tt --at iref=19u,21u`` on the
+circuit of commit 4bc2249). The pump's own spread over the corners (99.4 uA to 100.8 uA
+in the current rows) leaves about 9 % of the 90 uA to 110 uA of those rows to the
+reference's tolerance. The pin's voltage with 20 uA flowing, from the dc bench:
+
+.. reference: written by doc/results.tcl
+.. reference end
 
 Characteristics
 ---------------
@@ -383,6 +398,9 @@ The same run, each row's figures at each corner: the least and the greatest over
 
 .. corners end
 
+.. skewed: written by doc/results.tcl
+.. skewed end
+
 .. delays: written by doc/results.tcl
 
 Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing to its side's current at half its level, and the turn-off skew, UP's current crossing less DN's in time (charge bench of the same run):
@@ -625,8 +643,7 @@ Not verified
 - The crossings of the ranges are run outside CI and recorded in the design notes, with
   their misses (narrow_gain at ff_hot and 1.62 V, turnoff_skew at ss_hot and at ff_hot
   with capacitors high, OUT at 0.5 V).
-- UP/DN turn-off skew with SEL high has no row: the narrow bench with SEL high read up
-  to 23.56 ps (ss_cold, vpos 0.5, commit ef83f0b), since one group's lines then switch
-  alone. The net charge of narrow pulses with SEL high is held by its own row.
+- Reference rates between 25 MHz and 100 MHz, and the 25 MHz rate for anything but the
+  net charge of 300 ps pulses.
 - The model's current within a pulse: it is a charge model, and lumps each pulse's
   switching charge into 100 ps after turn-off.

@@ -13,6 +13,62 @@ benches at reltol 1e-6, and "the tree" is that circuit with no probe patch, on t
 schematic core. The entries of the quiet-steering core come first; those of the first
 circuit follow them as they were written then.
 
+Rows of the switching on the landed circuit
+-------------------------------------------
+
+LANDED_PLACEHOLDER
+
+Bench cost
+----------
+
+COST_PLACEHOLDER
+
+Options dropped by reset in the model bench
+-------------------------------------------
+
+The model bench's pulse and knee decks set ``option method=gear reltol=1e-6`` once,
+before the operating point, and ran each mode's transient after ``reset``. ngspice's
+reset throws away what the option command set: a short RC and diode deck (probe
+reset_options.sp, run with ngspice -b) took 198 timepoints at the default, 1204 with the
+options, 198 again after a reset, and 1204 once they were set again. Those two decks
+therefore ran at reltol 1e-3 with the trapezoidal rule, which the bench tolerance entry
+found unconverged; the trains and every other bench set their options once and never
+reset. It showed when the step limit went from 20 ps to 100 ps: the charge of a 1 ns
+pulse of one side with OUT held moved by about 1 % (UP 103.17 fC to 102.20 fC, DN 102.67
+fC to 101.29 fC at ss_cold, vpos 1), where the charge and function benches moved by 0.02
+fC at most. The options are now set again after each reset. With that, 20 ps and 100 ps
+steps give the same parameters within 0.03 fC, and model_agreement at ss_cold, vpos 1
+reads 3.82 fC and 3.73 fC against 3.90 fC before the fix (model bench, extracted core,
+ten knee levels).
+
+A train's charge depends on the train before it
+-----------------------------------------------
+
+The function bench ran trains of one sign in turn, the leading train after a lagging
+one and the lagging train after a leading one. Its order is the bench's and not the
+loop's, and it moves the figure. The probe window_history (signoff/probes/history.toml,
+the function bench's 300 ps trains with 100 ps of phase error in an order that puts each
+kind of train after each other kind) reads, in fC a cycle at vpos 0.5:
+
+=======  ===============  ===============  ===============  ===============
+corner   lead after zero  lead after lag   lag after zero   lag after lead
+=======  ===============  ===============  ===============  ===============
+tt       11.203           11.215           -8.785           -8.787
+ss_cold  12.052           12.140           -9.675           -9.816
+ff_hot   15.077           15.076           -3.012           -3.009
+=======  ===============  ===============  ===============  ===============
+
+At ss_cold a train takes about 1 % of the train before it (a train of no error reads
+1.204 fC after a leading train and 1.432 fC after a lagging one), so alternate signs
+add 1.1 uA to the gain: 109.78 uA against 108.64 uA from trains that each follow one of
+no error. At tt and ff_hot the effect is under 0.1 uA. The node that carries the state
+across the 40 ns tail was not probed. Each signed train of the function bench now
+follows a train of no error, and the charge of no error is the mean of the two trains
+of no error that follow the signed ones, so that each side's own gain (UP's from the
+leading train, DN's from the lagging one) sees the same history. From those trains the
+landed circuit's sides read UP 107.34 uA and DN 109.93 uA at ss_cold, 98.30 uA and
+101.57 uA at tt, and 88.79 uA and 92.09 uA at ff_hot (vpos 0.5, probe).
+
 Real-number model against the transistors
 -----------------------------------------
 
@@ -460,8 +516,8 @@ Mismatch from 50 samples
 ------------------------
 
 The mismatch row's sigma from CI's 50 fixed-seed samples read 0.507 % (commit fb0ccde),
-0.598 % (commit 6d3d677) and 0.764 % (commit 95d5c54), against the 0.73 % that the issue
-"Quiet steering nodes and every row at every corner" asks for and the limit of 1.5 %. Between those commits the dc path did
+0.598 % (commit 6d3d677) and 0.764 % (commit 95d5c54), against an aim of 0.73 % set for
+the quiet-steering core and the limit of 1.5 %. Between those commits the dc path did
 not change; the driver and the bootstrap capacitors did, and with the capacitors the
 drawn core and its extracted netlist. A sigma from 50 samples has a standard error of
 about 10 %. The ratio bench on commit 95d5c54 at 300 samples (``signoff sim
@@ -470,7 +526,7 @@ signoff/opatrak.toml ratio --corner tt --samples 300``) reads 0.661 %, with samp
 commit 6d3d677 and commit 95d5c54 (``signoff sim signoff/opatrak.toml ratio --corner tt
 --schematic``), so the change follows the extracted netlist, on whose devices the fixed
 seed's draws fall differently once the layout changes; how they fall was not examined.
-CI's figure at 50 samples stays the row's figure, and its 0.764 % misses the issue's aim.
+CI's figure at 50 samples stays the row's figure, and its 0.764 % misses that aim.
 
 Charge gain at the top of the range
 -----------------------------------
