@@ -50,7 +50,7 @@ shell rm -f charge.dat charge.par
 * 1e-4 the narrow-pulse gain still read 2 to 3 uA and the skew up to 1 ps off a converged
 * run (design notes, bench tolerance). Around the edges the truncation-error control then
 * takes steps of 0.05 to 3 ps, so the step limit of 100 ps binds only between them; the
-* figures lie within 0.02 fC and 0.01 ps of a run with 10 ps steps throughout (design
+* figures lie within 0.02 fC and 0.02 ps of a run with 10 ps steps throughout (design
 * notes, bench cost).
 option method=gear reltol=1e-6
 tran 10p $&stoptime 0 100p

@@ -20,7 +20,8 @@ RSEL selsource sel 1k
 * leading by phase, none, lagging by phase, none. The shorter pulse is width wide at
 * 50 %, and both pulses of a cycle end together at 4 ns into it, as the detector's reset
 * does. A train's charge depends on the train before it, by up to 1 % of that train's
-* charge (design notes, bench cost), so each signed train follows one of no error.
+* charge at ss_cold, so each signed train follows one of no error (design notes, "A
+* train's charge depends on the train before it").
 VLONG long 0 pulse(0 1 {4n - width - phase - 50p} 100p 100p {width + phase - 100p} 10n)
 VSHORT short 0 pulse(0 1 {4n - width - 50p} 100p 100p {width - 100p} 10n)
 VZERO zero 0 pulse(0 1 0 1p 1p 40n 160n)

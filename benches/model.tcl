@@ -363,6 +363,8 @@ proc bench_model {folder} {
 }
 
 # FIGURES OF A FOLDER, FOR THE KNOWN-ANSWER TESTS
+# Sourced by the datasheet's plot script, which reads model_charges alone
+if {[info script] ne $::argv0} return
 if {[llength $argv] == 2 && [lindex $argv 0] in {model_blocks model}} {
     bench_[lindex $argv 0] [lindex $argv 1]
     exit 0
@@ -577,11 +579,7 @@ set dn 0
 set lines {}
 foreach event [lsort -real -index 0 $events] {
     lassign $event time what
-    switch -- $what {
-        up { set up 1 }
-        dn { set dn 1 }
-        off { set up 0; set dn 0 }
-    }
+    switch -- $what { up { set up 1 } dn { set dn 1 } off { lassign {0 0} up dn } }
     lappend lines [format "%.3f %d %d %d" [expr {1e12 * $time}] $up $dn $sel]
 }
 write_file model_stimulus.txt [join $lines \n]

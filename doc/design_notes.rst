@@ -16,12 +16,122 @@ circuit follow them as they were written then.
 Rows of the switching on the landed circuit
 -------------------------------------------
 
-LANDED_PLACEHOLDER
+The rows that see the switching at 25 MHz, per side, with UP and DN low and at the
+skewed corners were run on the landed circuit (the circuit of commit 4bc2249, unchanged)
+with the benches of commit 82b2148: ``signoff run`` of signoff/opatrak.toml (spec phase)
+and of signoff/opatrak_skewed.toml, extracted core. Figures at vpos 0 / 0.5 / 1, or the
+one figure of a row without output positions; misses are marked with an asterisk:
+
+========================  ======================  ======================  ======================
+row                       tt                      ss_cold                 ff_hot
+========================  ======================  ======================  ======================
+narrow_net_charge_25mhz   2.14 / 1.36 / 0.12      1.45 / 1.34 / 0.91      10.33* / 5.90 / 0.70
+narrow_gain_up, uA        97.97 / 98.30 / 99.19   107.44 / 107.34 /       88.18* / 88.74* /
+                                                  106.56                  93.20
+narrow_gain_dn, uA        102.29 / 101.57 /       109.11 / 109.93 /       98.61 / 92.07 / 90.54
+                          100.75                  109.37
+turnoff_skew_half, ps     1.20 / 10.83 / 8.56     17.24 / 23.57* /        5.98 / 12.84 / 11.47
+                                                  21.07*
+off_current, nA           0.027                   0.022                   0.419
+tail_up / tail_dn at      6.76 / 2.80 (vpos 0)    0.53 / 0.02 (vpos 0)    15.94 / 2.14 (vpos 0)
+25 MHz, fC
+========================  ======================  ======================  ======================
+
+=========================  =================================  =================================
+row                        sf                                 fs
+=========================  =================================  =================================
+updn_mismatch, %           6.36*                              0.045
+off_current, nA            0.022                              0.488
+function, uA               96.75 / 97.35 / 96.80              95.50 / 98.64 / 94.63
+net_charge, fC             2.09 / 1.79 / 1.71                 4.21 / 3.59 / 2.30
+narrow_net_charge, fC      1.81 / 1.89 / 1.80                 8.51 / 5.65 / 2.17
+narrow_net_charge_25mhz    2.06 / 2.14 / 1.92                 10.53* / 5.29 / 0.06
+narrow_gain, uA            103.75 / 103.99 / 103.61           95.50 / 91.37 / 92.92
+narrow_gain_up, uA         101.86 / 102.14 / 101.68           88.93* / 89.54* / 94.33
+narrow_gain_dn, uA         105.64 / 105.85 / 105.55           102.07 / 93.20 / 91.52
+turnoff_skew, ps           32.51* / 34.17* / 31.51*           31.25* / 9.43 / 10.05
+turnoff_skew_half, ps      12.07 / 37.80* / 35.07*            24.14* / 0.06 / 1.53
+=========================  =================================  =================================
+
+The misses stand in signoff/pending, so both configurations end SIGNOFF OPEN:
+
+- At 25 MHz the off OUT cascode's charge has the whole cycle to arrive. At ff_hot, vpos 0
+  UP delivers 15.9 fC after 2 ns from its pin's fall against DN's 2.1 fC, and at ss_cold
+  neither side delivers 1 fC. It is the same charge that the review measured (finding 26).
+- UP's own gain misses at ff_hot and fs, where the averaged row reads 90.4 uA and up; DN
+  meets 90 uA everywhere, with 0.5 uA to spare at ff_hot, vpos 1.
+- The turn-off skew misses at both skewed corners and, with SEL high, at ss_cold.
+- updn_mismatch misses at sf, which no earlier run had seen. The dc bench's operating
+  point at sf (OUT at VDD/2) shows the replica loop not regulating: REP sits at 0.19 V
+  against OUT at 0.80 V, UPR at 0.742 V against VDIO at 0.743 V, and the window
+  reference's gate vgc at 17 mV (90 mV at ss_cold, in the amplifier's comment). With
+  vgc at the rail the lower edge of UPR's window comes up to VDIO, the catch XMKP holds
+  UPR there, and UP stays at what a gate of VDIO gives, 94.4 to 95.1 uA. It is finding
+  40 of the design review; the window's lower edge is still to be given room.
+- The current into OUT with UP and DN low is under 0.5 nA at every corner, 100 times
+  inside its row, since the landed off paths keep no current.
+- The model bench, re-characterised with its options kept (entry "Options dropped by
+  reset in the model bench"), reads model_agreement 0.75 fC to 3.45 fC (ss_cold, vpos 0)
+  and model_agreement_half 0.15 fC to 1.63 fC, against 3.90 fC and 1.68 fC at worst in
+  the landing's CI.
+
+The delay crossings now take the last rise of a side's current through half its level
+before its fall, so that a turn-on spike that crosses and comes back is not taken for
+the rise. On the landed extracted core at fs, vpos 1 (charge bench, 1 ns pulses) no
+such spike crosses: both rules give UP's on-delay as 213.37 ps, against the 89 ps that
+the review read with its own bench. The known-answer case charge_turn_on_spike holds the
+rule.
 
 Bench cost
 ----------
 
-COST_PLACEHOLDER
+We tabled each bench's CPU time from one ``make check`` of the landed circuit (commit
+7cb4c14), sampling each ngspice and Icarus process's CPU time once a second; the runs of
+the first minute, before the sampling began, are taken from their folders' wall time,
+when eight runs shared the eight cores. The after columns are the CI run named in the
+table. A run is one corner, output position and mode.
+
+COST_TABLE
+
+The transient benches got cheaper in three ways, each shown against the former run at
+one corner (``tclsh benches/probes/run.tcl PATCH BENCH CORNER VPOS``, schematic core):
+
+- Steps. The charge, SEL-change and function benches held steps of 10 ps or 20 ps over
+  the whole run, and the model bench 20 ps. Near the edges the truncation-error control
+  at reltol 1e-6 already takes steps of 0.05 ps to 3 ps, so the limit bound only
+  between the edges, where nothing moves; it is now 100 ps. The probe former_steps puts
+  the former limits back. Against it: narrow at ss_cold, vpos 0.5, 1.5416 fC both and a
+  skew of 12.589 ps against 12.595 ps (17.188 ps against 17.171 ps with SEL high);
+  narrow_function there 107.57 uA both, each side's gain equal to 0.01 uA; charge at tt,
+  vpos 0.5, 0.735 fC against 0.724 fC and 2.8185 ps against 2.8154 ps; sel_change there
+  3.115 fC against 3.114 fC; model_agreement at ss_cold, vpos 1, 4.263 fC against
+  4.269 fC. The gain and skew stay within the 0.1 uA and 0.05 ps that the bench
+  tolerance entry accepts, and reltol stays at 1e-6.
+- Settling cycles. The charge bench ran 10 cycles before its 10 measured ones; each
+  cycle's net charge settles within 3 cycles of the operating point (tt, vpos 0.5, 1 ns:
+  0.282, 0.295, 0.301 fC and then 0.300 to 0.302 fC), so it now runs 4 and measures 4.
+  The landed make check and the new bench read narrow at ss_cold, vpos 0.5 (extracted)
+  1.315 fC both, and a skew of 19.587 ps against 19.595 ps. At ff_hot, vpos 0 the net
+  charge walks OUT up by about 0.7 mV a cycle, and the charge follows OUT (8.27 fC in
+  cycle 4, 8.04 fC in cycle 11), so the new window, nearer the set point, reads
+  8.22 fC against 7.95 fC. The 25 MHz bench runs 2 cycles and measures 2. The SEL-change
+  bench now changes SEL in cycles 4 and 10 instead of 6 and 12; in cycles 4 and 8 the
+  fall read 0.26 fC against 1.10 fC at tt, since the pump had not settled in its new
+  mode, so six cycles stay between the changes.
+- The model bench runs its knee pulses and its trains in processes of their own beside
+  the pulses and the sweeps, which need the operating point first; a run then takes
+  about as long as its trains. Its knee levels start 0.25 V from the rail instead of
+  0.1 V, since the trains keep OUT about 0.3 V from either rail: 7 levels instead of 10.
+  The fitted capacitance on OUT then comes from the steps among those levels, not from
+  the step deep into the knee, and reads 283 fF instead of 371 fF at ss_cold, vpos 1;
+  model_agreement there read 3.73 fC with ten levels (probe ten_knee_levels, applied to
+  a copy and run on the extracted core) and 3.42 fC with seven.
+
+The function bench's trains are also reordered (entry "A train's charge depends on the
+train before it") and its run is 401 ns instead of 321 ns; the option fix of the entry
+"Options dropped by reset in the model bench" makes the model's characterisation dearer.
+The faults phase reruns model_agreement at every corner and output position with two
+runs at a time, so the model bench's run time sets it.
 
 Options dropped by reset in the model bench
 -------------------------------------------
@@ -31,15 +141,28 @@ before the operating point, and ran each mode's transient after ``reset``. ngspi
 reset throws away what the option command set: a short RC and diode deck (probe
 reset_options.sp, run with ngspice -b) took 198 timepoints at the default, 1204 with the
 options, 198 again after a reset, and 1204 once they were set again. Those two decks
-therefore ran at reltol 1e-3 with the trapezoidal rule, which the bench tolerance entry
-found unconverged; the trains and every other bench set their options once and never
-reset. It showed when the step limit went from 20 ps to 100 ps: the charge of a 1 ns
-pulse of one side with OUT held moved by about 1 % (UP 103.17 fC to 102.20 fC, DN 102.67
-fC to 101.29 fC at ss_cold, vpos 1), where the charge and function benches moved by 0.02
-fC at most. The options are now set again after each reset. With that, 20 ps and 100 ps
-steps give the same parameters within 0.03 fC, and model_agreement at ss_cold, vpos 1
-reads 3.82 fC and 3.73 fC against 3.90 fC before the fix (model bench, extracted core,
-ten knee levels).
+therefore ran at reltol 1e-3 with the trapezoidal rule, which the entry "Bench
+tolerance" found unconverged; the trains and every other bench set their options once
+and never reset. It showed when the step limit went from 20 ps to 100 ps: the charge of
+a 1 ns pulse of one side with OUT held moved by about 1 % (UP 103.17 fC to 102.20 fC,
+DN 102.67 fC to 101.29 fC at ss_cold, vpos 1, extracted), where the charge and function
+benches moved by 0.02 fC at most. The options are now set again after each reset. The
+probe options_lost_at_reset takes the fix out again (model bench at ss_cold, vpos 1,
+schematic core):
+
+=============================  ===================  =================
+figure                         options set again    options lost
+=============================  ===================  =================
+UP switching charge, 300 ps    4.28 fC              7.24 fC
+DN switching charge, 300 ps    1.18 fC              2.81 fC
+UP / DN turn-on delay          278.6 / 275.9 ps     280.7 / 285.3 ps
+model_agreement                4.26 fC              3.74 fC
+model_agreement_half           1.20 fC              1.85 fC
+=============================  ===================  =================
+
+The converged characterisation agrees less well there on the schematic; on the extracted
+core, which the rows run, model_agreement reads at most 3.45 fC over the corners (entry
+"Rows of the switching on the landed circuit").
 
 A train's charge depends on the train before it
 -----------------------------------------------

@@ -17,7 +17,7 @@ the specification was eased for any of them.
 
 Findings 26 to 39 come from the review of the landed circuit (numbered 25 to 38 there),
 probed at corners and rates that no row ran, and from the review of the plan's revision
-that followed it. The rows that see them are built and run on the landed circuit. The
+that followed it. Finding 40 is the skewed configuration's own, from its first run. The rows that see them are built and run on the landed circuit. The
 circuit changes that answer findings 26 to 30, 34 and 37 are still to be made, and every
 row that the landed circuit misses stands in signoff/pending with its figure. Findings
 35 and 36 concern power-down, which is not built yet.
@@ -345,3 +345,10 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
      - high
      - Recorded so that the form is not taken again without trying it by path.
      - narrow_net_charge_25mhz, turnoff_skew, off_current
+   * - 40
+     - At sf (1.62 V, -40 C) the replica loop does not regulate: the amplifier's window
+       reference has no room, its gate vgc sits at 17 mV, the catch XMKP holds UPR at
+       VDIO, and UP delivers 94.4 to 95.1 uA against DN's 100.3 to 100.8 uA (6.36 %).
+     - high
+     - Open. The window's lower edge is to be given room at fast PMOS and cold.
+     - updn_mismatch in signoff/opatrak_skewed.toml (listed in signoff/pending)

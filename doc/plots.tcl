@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches figures.tcl]
+source [file join $root benches model.tcl]
 
 if {[llength $argv] != 1} { fail "usage: plots.tcl RUN_FOLDER" }
 set run [lindex $argv 0]
@@ -186,12 +187,12 @@ plot $output/replica_loop_gain.png "Replica loop gain, idle, OUT at VDD/2" "freq
 plot $output/replica_loop_phase.png "Replica loop phase, idle, OUT at VDD/2" "frequency (Hz)" "phase of T (deg)" {1e3 1e9} {-270 45} 1 $phase_series
 
 # FUNCTION
-# Current into the loop filter over the second cycle of the measured leading train (from
-# 170 ns) and of the lagging train (from 250 ns), drawn one after the other, tt, VDD/2
+# Current into the loop filter over the second cycle of the leading train (from 90 ns)
+# and of the lagging train (from 250 ns), drawn one after the other, tt, VDD/2
 set table [read_table $run/function/tt_vpos_0.5/function.dat current]
 set times {}
 set currents {}
-foreach {begin offset} {170e-9 0 250e-9 10e-9} {
+foreach {begin offset} {90e-9 0 250e-9 10e-9} {
     foreach time [dict get $table scale] current [dict get $table current] {
         if {$time >= $begin && $time <= $begin + 10e-9} {
             lappend times [expr {1e9 * ($time - $begin + $offset)}]
