@@ -42,7 +42,7 @@ source with 10 Mohm beside it, and load OUT with 10 pF in series with 5 kohm, sh
 The pump serves phase-detector pulses down to 300 ps wide, so a phase detector's reset
 path must hold both outputs high for at least 300 ps. That width is what the
 narrow-pulse rows run at every corner and output position (net charge of equal pulses,
-and the gain for 100 ps of phase error). Each side's output current starts about 200 to
+the gain for 100 ps of phase error, and each side's own gain). Each side's output current starts about 200 to
 290 ps after its pin rises (delay table below), so a narrower pulse delivers much less
 than its width times the current. Pulses narrower than 300 ps were not run.
 
@@ -59,6 +59,19 @@ in the current rows) leaves about 9 % of the 90 uA to 110 uA of those rows to th
 reference's tolerance. The pin's voltage with 20 uA flowing, from the dc bench:
 
 .. reference: written by doc/results.tcl
+
+The IREF pin's voltage with the 20 uA reference flowing, from the dc bench of the same run (UP on, OUT at 0.3 V):
+
+=======  ============
+corner   IREF pin, V
+=======  ============
+tt       0.760
+ss_cold  0.794
+ff_hot   0.723
+sf       0.752
+fs       0.765
+=======  ============
+
 .. reference end
 
 Characteristics
@@ -66,7 +79,7 @@ Characteristics
 
 .. results: written by doc/results.tcl
 
-From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/opatrak_core.toml (verdict SIGNOFF PASS), commit 4bc2249, CI run of .ci/run on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration.
+From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatrak_core.toml (verdict SIGNOFF PASS) and signoff/opatrak_skewed.toml (verdict SIGNOFF OPEN), commit c71f6b0, CI run of .ci/run on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and in the skewed configuration at sf (1.62 V, -40 C, high) and fs (1.98 V, 125 C, low), at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration. Rows named opatrak_skewed are those of the skewed configuration.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +123,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/op
      - met on the schematic (stretch)
    * - \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.8468
+     - 4.9114
      - fC
      - ff_hot vpos=0
      - met on the schematic
@@ -158,21 +171,21 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/op
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, typical corner, output at VDD/2
      - at least 90, at most 110
-     - 99.685
+     - 99.71
      - uA
      - tt
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 94.37
+     - 94.832
      - uA
      - ff_hot vpos=1
      - met on the schematic
    * - largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - 3.898
+     - 3.4515
      - fC
-     - ss_cold vpos=1
+     - ss_cold vpos=0
      - met on the schematic
    * - unity-gain frequency of the replica loop, probed at the amplifier's sense gate alone
      - at least 2, at most 5
@@ -188,25 +201,49 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/op
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 7.9542
+     - 8.2155
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 109.78
+     - 90.41
      - uA
-     - ss_cold vpos=0.5
+     - ff_hot vpos=0.5
      - met on the schematic
    * - \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 19.587
+     - 19.595
      - ps
      - ss_cold vpos=0.5
      - met on the schematic
+   * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 25 MHz, on 10 pF + 5 kohm shunted by 1 pF
+     - at most 10
+     - 10.331
+     - fC
+     - ff_hot vpos=0
+     - missed on the schematic
+   * - UP's charge gain (Q(+100 ps) - Q(0)) / 100 ps on 300 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 88.18
+     - uA
+     - ff_hot vpos=0
+     - missed on the schematic
+   * - DN's charge gain (Q(0) - Q(-100 ps)) / 100 ps on 300 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 109.93
+     - uA
+     - ss_cold vpos=0.5
+     - met on the schematic
+   * - largest \|current into OUT\| with UP and DN low, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
+     - at most 50
+     - 0.41902
+     - nA
+     - ff_hot
+     - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter with SEL high, every corner and output position
      - at least 45, at most 55
-     - 48.434
+     - 48.553
      - uA
      - ff_hot sel=1 vpos=1
      - met on the schematic
@@ -218,19 +255,25 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/op
      - met on the schematic
    * - \|net charge\| per cycle with SEL high, equal 300 ps UP and DN pulses at 100 MHz, on the loop filter
      - at most 10
-     - 6.5234
+     - 6.6679
      - fC
      - ff_hot sel=1 vpos=0
      - met on the schematic
+   * - SEL high: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
+     - at most 20
+     - 23.569
+     - ps
+     - ss_cold sel=1 vpos=0.5
+     - missed on the schematic
    * - SEL high: largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - 1.6796
+     - 1.6288
      - fC
      - ss_cold sel=1 vpos=0
      - met on the schematic
    * - larger \|net charge\| of the cycles in which SEL rises and falls, each in the middle of equal 1 ns UP and DN pulses at 100 MHz
      - at most 10
-     - 5.1075
+     - 5.1024
      - fC
      - ff_hot vpos=0.5
      - met on the schematic
@@ -240,6 +283,72 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF PASS) and signoff/op
      - %
      - ff_hot
      - met
+   * - opatrak_skewed: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
+     - at most 2
+     - 6.3567
+     - %
+     - sf
+     - missed on the schematic
+   * - opatrak_skewed: largest \|current into OUT\| with UP and DN low, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
+     - at most 50
+     - 0.48812
+     - nA
+     - fs
+     - met on the schematic
+   * - opatrak_skewed: charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
+     - at least 90, at most 110
+     - 94.633
+     - uA
+     - fs vpos=1
+     - met on the schematic
+   * - opatrak_skewed: \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
+     - at most 10
+     - 4.2135
+     - fC
+     - fs vpos=0
+     - met on the schematic
+   * - opatrak_skewed: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
+     - at most 10
+     - 8.5118
+     - fC
+     - fs vpos=0
+     - met on the schematic
+   * - opatrak_skewed: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 25 MHz, on 10 pF + 5 kohm shunted by 1 pF
+     - at most 10
+     - 10.528
+     - fC
+     - fs vpos=0
+     - missed on the schematic
+   * - opatrak_skewed: charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 91.368
+     - uA
+     - fs vpos=0.5
+     - met on the schematic
+   * - opatrak_skewed: UP's charge gain (Q(+100 ps) - Q(0)) / 100 ps on 300 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 88.928
+     - uA
+     - fs vpos=0
+     - missed on the schematic
+   * - opatrak_skewed: DN's charge gain (Q(0) - Q(-100 ps)) / 100 ps on 300 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 91.517
+     - uA
+     - fs vpos=1
+     - met on the schematic
+   * - opatrak_skewed: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
+     - at most 20
+     - 34.169
+     - ps
+     - sf vpos=0.5
+     - missed on the schematic
+   * - opatrak_skewed: SEL high: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
+     - at most 20
+     - 37.801
+     - ps
+     - sf sel=1 vpos=0.5
+     - missed on the schematic
 
 .. results end
 
@@ -286,9 +395,9 @@ The same run, each row's figures at each corner: the least and the greatest over
      - not set here
      - %
    * - net_charge
-     - 0.1346 to 0.3004
-     - 0.3601 to 0.4532
-     - 3.211 to 4.847
+     - 0.1444 to 0.316
+     - 0.3558 to 0.4476
+     - 3.217 to 4.911
      - fC
    * - power
      - 1.027
@@ -326,19 +435,19 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0
      - us
    * - function_typical
-     - 99.69
+     - 99.71
      - not set here
      - not set here
      - uA
    * - function
-     - 98.27 to 99.69
-     - 98.85 to 100.3
-     - 94.37 to 98.25
+     - 98.42 to 99.71
+     - 99.34 to 100.3
+     - 94.83 to 98.29
      - uA
    * - model_agreement
-     - 0.7879 to 1.281
-     - 1.873 to 3.898
-     - 1.673 to 2.122
+     - 0.7464 to 1.253
+     - 1.641 to 3.452
+     - 1.358 to 3.125
      - fC
    * - replica_crossover
      - 3.031 to 3.245
@@ -351,24 +460,44 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0.7601
      - %
    * - narrow_net_charge
-     - 0.809 to 1.47
-     - 1.151 to 1.361
-     - 2.958 to 7.954
+     - 0.8187 to 1.488
+     - 1.156 to 1.362
+     - 2.998 to 8.215
      - fC
    * - narrow_gain
-     - 99.91 to 100
-     - 108.6 to 109.8
-     - 90.41 to 93.34
+     - 99.93 to 100.1
+     - 108 to 108.6
+     - 90.41 to 93.39
      - uA
    * - turnoff_skew
-     - 0.8841 to 5.16
-     - 16.72 to 19.59
-     - 0.7219 to 12.19
+     - 0.6439 to 5.165
+     - 16.51 to 19.6
+     - 0.6307 to 13.68
      - ps
+   * - narrow_net_charge_25mhz
+     - 0.1154 to 2.14
+     - 0.9112 to 1.452
+     - 0.696 to 10.33
+     - fC
+   * - narrow_gain_up
+     - 97.97 to 99.19
+     - 106.6 to 107.4
+     - 88.18 to 93.2
+     - uA
+   * - narrow_gain_dn
+     - 100.8 to 102.3
+     - 109.1 to 109.9
+     - 90.54 to 98.61
+     - uA
+   * - off_current
+     - 0.02744
+     - 0.02205
+     - 0.419
+     - nA
    * - function_half
-     - 49.42 to 50
-     - 49.86 to 50.34
-     - 48.43 to 49.26
+     - 49.63 to 49.98
+     - 50.01 to 50.32
+     - 48.55 to 49.25
      - uA
    * - updn_mismatch_half
      - 0.001421
@@ -376,19 +505,24 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0.01574
      - %
    * - narrow_net_charge_half
-     - 2.624 to 3.028
-     - 1.867 to 1.984
-     - 3.474 to 6.523
+     - 2.642 to 3.058
+     - 1.871 to 1.988
+     - 3.509 to 6.668
      - fC
+   * - turnoff_skew_half
+     - 1.201 to 10.83
+     - 17.24 to 23.57
+     - 5.979 to 12.84
+     - ps
    * - model_agreement_half
-     - 0.1663 to 1.109
-     - 0.6847 to 1.68
-     - 0.4347 to 0.953
+     - 0.1474 to 1.051
+     - 0.6012 to 1.629
+     - 0.306 to 0.7527
      - fC
    * - sel_change
-     - 1.439 to 2.34
-     - 3.778 to 4.355
-     - 3.893 to 5.108
+     - 1.442 to 2.342
+     - 3.776 to 4.353
+     - 3.897 to 5.102
      - fC
    * - opatrak_core: core_mismatch
      - 0.001444
@@ -399,11 +533,67 @@ The same run, each row's figures at each corner: the least and the greatest over
 .. corners end
 
 .. skewed: written by doc/results.tcl
+
+The skewed configuration of the same run, each row's figures at sf and fs, as above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 24 24 8
+
+   * - row
+     - sf
+     - fs
+     - unit
+   * - updn_mismatch
+     - 6.357
+     - 0.04507
+     - %
+   * - off_current
+     - 0.02184
+     - 0.4881
+     - nA
+   * - function
+     - 96.75 to 97.35
+     - 94.63 to 98.64
+     - uA
+   * - net_charge
+     - 1.711 to 2.088
+     - 2.295 to 4.213
+     - fC
+   * - narrow_net_charge
+     - 1.797 to 1.885
+     - 2.171 to 8.512
+     - fC
+   * - narrow_net_charge_25mhz
+     - 1.924 to 2.141
+     - 0.05958 to 10.53
+     - fC
+   * - narrow_gain
+     - 103.6 to 104
+     - 91.37 to 95.5
+     - uA
+   * - narrow_gain_up
+     - 101.7 to 102.1
+     - 88.93 to 94.33
+     - uA
+   * - narrow_gain_dn
+     - 105.5 to 105.8
+     - 91.52 to 102.1
+     - uA
+   * - turnoff_skew
+     - 31.51 to 34.17
+     - 9.435 to 31.25
+     - ps
+   * - turnoff_skew_half
+     - 12.07 to 37.8
+     - 0.05902 to 24.14
+     - ps
+
 .. skewed end
 
 .. delays: written by doc/results.tcl
 
-Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing to its side's current at half its level, and the turn-off skew, UP's current crossing less DN's in time (charge bench of the same run):
+Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing to its side's current at half its settled level (the last rise before its fall, so that a turn-on spike is not taken for it), and the turn-off skew, UP's current crossing less DN's in time (charge bench of the same run, sf and fs from the skewed configuration):
 
 =======  =====  ======  =====  ======  ==============
 corner   UP on  UP off  DN on  DN off  turn-off skew
@@ -411,6 +601,8 @@ corner   UP on  UP off  DN on  DN off  turn-off skew
 tt       218    175     214    173     -4.7 ps
 ss_cold  290    230     278    244     -18.9 ps
 ff_hot   205    144     196    135     +1.4 ps
+sf       259    201     240    232     -35.3 ps
+fs       230    164     227    144     +12.3 ps
 =======  =====  ======  =====  ======  ==============
 
 .. delays end
@@ -479,12 +671,14 @@ parameter file.
 
 The model bench (benches/model.tcl) characterises the pump at each corner from block
 simulations: fixed-gate sweeps of the bias, core and driver, one-side pulses of five
-widths with OUT held at the set point, and 1 ns pulses with OUT held at ten levels near
-each rail. It then runs the model in Icarus and one transistor run of the same trains
-(four 100 MHz cycles of one phase error with 300 ps reset pulses, each followed by 40 ns
-without pulses), and compares the charge per cycle at phase errors of 0, +-0.1, +-0.3,
-+-1 and +-2 ns. The model_agreement row above holds the largest difference at every
-corner and output position to 5 fC, and model_agreement_half does the same with SEL high.
+widths with OUT held at the set point, and 1 ns pulses with OUT held at seven levels
+from 0.25 V to 0.6 V from each rail, the range that the trains reach; nearer the rail
+the model holds the 0.25 V charge. It then runs the model in Icarus and one transistor
+run of the same trains (four 100 MHz cycles of one phase error with 300 ps reset pulses,
+each followed by 40 ns without pulses), and compares the charge per cycle at phase
+errors of 0, +-0.1, +-0.3, +-1 and +-2 ns. The model_agreement row above holds the
+largest difference at every corner and output position to 5 fC, and model_agreement_half
+does the same with SEL high.
 
 .. model: written by doc/results.tcl
 
@@ -497,13 +691,13 @@ UP current, uA                                       100.2     100.7     99.59
 DN current, uA                                       100.2     100.7     99.59   
 UP current, SEL high, uA                             50.11     50.36     49.8    
 DN current, SEL high, uA                             50.11     50.36     49.79   
-UP turn-on delay, ps                                 238.7     301.9     226.5   
-UP turn-off delay, ps                                190.1     240       158.7   
-DN turn-on delay, ps                                 237.5     296.4     224.7   
-DN turn-off delay, ps                                200       256.7     156.6   
-UP switching charge of a 300 ps pulse, fC            5.556     5.23      14.42   
-DN switching charge of a 300 ps pulse, fC            2.41      1.494     7.386   
-capacitance on OUT, fF                               419.2     407.4     450.5   
+UP turn-on delay, ps                                 229.9     299.4     219.3   
+UP turn-off delay, ps                                186.5     237.8     159.7   
+DN turn-on delay, ps                                 235.7     295       220     
+DN turn-off delay, ps                                191.5     258.1     157.4   
+UP switching charge of a 300 ps pulse, fC            5.284     5.288     13.46   
+DN switching charge of a 300 ps pulse, fC            3.294     1.363     7.428   
+capacitance on OUT, fF                               311       294.8     351.7   
 ===================================================  ========  ========  ========
 
 .. model end
@@ -612,8 +806,8 @@ Integration
 -----------
 
 - Loop filter. The benches load OUT with 10 pF in series with 5 kohm, shunted by 1 pF.
-  The pump itself puts 350 to 400 fF on OUT (model table), which adds to the shunt
-  capacitor. Four 100 MHz cycles of 2 ns of phase error take OUT about 180 mV past its
+  The pump itself puts about 300 to 350 fF on OUT (model table, fitted from 0.25 V to
+  0.6 V from each rail), which adds to the shunt capacitor. Four 100 MHz cycles of 2 ns of phase error take OUT about 180 mV past its
   set point at the range ends; the currents hold within the headroom row down to 0.4 V
   and up to VDD - 0.4 V, and the model covers what they do beyond.
 - Reference. IREF must sink 20 uA from the pin into an outside reference. The benches
@@ -645,5 +839,7 @@ Not verified
   with capacitors high, OUT at 0.5 V).
 - Reference rates between 25 MHz and 100 MHz, and the 25 MHz rate for anything but the
   net charge of 300 ps pulses.
+- The skewed corners sf and fs for anything but the rows of the skewed configuration
+  (the timing and charge rows, updn_mismatch and off_current).
 - The model's current within a pulse: it is a charge model, and lumps each pulse's
   switching charge into 100 ps after turn-off.

@@ -18,9 +18,10 @@ Rows of the switching on the landed circuit
 
 The rows that see the switching at 25 MHz, per side, with UP and DN low and at the
 skewed corners were run on the landed circuit (the circuit of commit 4bc2249, unchanged)
-with the benches of commit 82b2148: ``signoff run`` of signoff/opatrak.toml (spec phase)
-and of signoff/opatrak_skewed.toml, extracted core. Figures at vpos 0 / 0.5 / 1, or the
-one figure of a row without output positions; misses are marked with an asterisk:
+in the CI run of commit c71f6b0 (``.ci/run`` on a clean clone, extracted core), and
+gave the same figures in a ``signoff run`` of commit 82b2148 before it. Figures at
+vpos 0 / 0.5 / 1, or the one figure of a row without output positions; misses are
+marked with an asterisk:
 
 ========================  ======================  ======================  ======================
 row                       tt                      ss_cold                 ff_hot
@@ -86,12 +87,51 @@ Bench cost
 ----------
 
 We tabled each bench's CPU time from one ``make check`` of the landed circuit (commit
-7cb4c14), sampling each ngspice and Icarus process's CPU time once a second; the runs of
-the first minute, before the sampling began, are taken from their folders' wall time,
-when eight runs shared the eight cores. The after columns are the CI run named in the
-table. A run is one corner, output position and mode.
+7cb4c14), sampling each ngspice and Icarus process's CPU time once a second. The runs of
+the first minute, before the sampling began, are taken from their folders' wall time
+(marked \*), when eight runs shared the eight cores. The three columns on the left are
+that make check, the three on the right the CI run of commit c71f6b0 (``.ci/run`` on a
+clean clone, empty HOME), sampled in the same way. A run is one corner, output position
+and mode; a fault's runs rerun its row at every corner.
 
-COST_TABLE
+===================================  ====  =========  =======  ====  =========  =======
+bench                                runs  s a run    s        runs  s a run    s
+===================================  ====  =========  =======  ====  =========  =======
+model                                18    219.1      3944     18    212.3      3821
+function                             19    52.7\*     1000     19    40.6       771
+narrow                               18    59.9       1078     18    14.9       268
+narrow_function                      9     50.8       457      9     35.2       317
+charge                               9     52.0\*     471      9     14.3       128
+sel_change                           9     40.1       361      9     17.5       158
+narrow_25mhz                         -     -          -        9     10.4       93
+dc                                   6     52.5\*     315      6     62.1       372
+ratio                                50    6.0\*      322      50    6.8        340
+loop                                 9     5.0\*      53       9     5.8        53
+buffer                               9     5.0\*      51       9     5.9        53
+startup                              9     4.0\*      43       9     4.6        42
+noise                                1     1.0\*      1        1     0.8        1
+cidle_on_upg, fault model            9     228.5      2057     9     191.7      1726
+swapped_dn_switches, fault function  1     49.8       50       1     40.3       40
+miller_cap_on_sense_pin, fault loop  9     5.6        50       9     5.8        52
+swapped_replica_inputs, fault loop   9     4.8        43       9     5.0        45
+opatrak_core dc                      3     58.1       174      3     55.2       166
+opatrak_skewed function              -     -          -        6     38.9       234
+opatrak_skewed narrow_function       -     -          -        6     34.3       206
+opatrak_skewed narrow                -     -          -        12    13.7       164
+opatrak_skewed dc                    -     -          -        2     64.4       129
+opatrak_skewed charge                -     -          -        6     13.5       81
+opatrak_skewed narrow_25mhz          -     -          -        6     10.1       61
+total                                                 10471                     9319
+===================================  ====  =========  =======  ====  =========  =======
+
+The make check of commit 7cb4c14 shared the machine with other runs and took 47 min
+30 s (spec phase 1304 s, faults 1430 s); the landing's CI had taken 38 min 53 s. The CI
+run of commit c71f6b0 took 25 min 20 s: the spec phase of signoff/opatrak.toml 867 s,
+its faults 449 s, signoff/opatrak_core.toml about 1 minute and signoff/opatrak_skewed.toml
+122 s. The model bench's CPU time hardly fell, since its converged characterisation costs
+more (entry "Options dropped by reset in the model bench"), but its wall time halved, and
+the faults phase, which reruns model_agreement two runs at a time, fell from 1196 s in
+the review's release run to 449 s.
 
 The transient benches got cheaper in three ways, each shown against the former run at
 one corner (``tclsh benches/probes/run.tcl PATCH BENCH CORNER VPOS``, schematic core):
