@@ -34,17 +34,20 @@ Cw_dl dl VSS 20f
 * Each catch sits in series with one output branch, so it draws nothing of its own. When UPR reaches its
 * end of the window the catch saturates and holds its branch to the other branch's minimum, 1.4 uA.
 XMKN jb vgcn UPR VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ native, so its gate stays below VDD at ff 125 C
-XMKP kb vgc UPR UPR sky130_fd_pr__pfet_01v8_lvt w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ well on its source to keep vgc above VSS at ss -40 C, L 3 against DIBL
+XMKP kb vgc UPR UPR sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide and L 1.5 for a low V_SG, so vgc stays 90 mV above VSS at sf -40 C
 
 * WINDOW REFERENCE
-* XMRS pushes 1 uA into VDIO through XRH and XMRP takes 1 uA back out, so VDIO carries no net current
+* XMRS pushes 1 uA into VDIO through XRH and XMRP takes about as much back out through XRL, so VDIO carries almost no net current.
+* The lower edge comes mostly from XRL, with XMRP at the catch's density. Keep XMKP and XMRP short and wide:
+* at 1.62 V and -40 C an L 3 pair would need vgc below VSS, and the catch would then hold UPR at VDIO.
 XMRS vgcn VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
 XMRN vgcn vgcn vh VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of XMKN, so the diode keeps some V_DS at ff 125 C
 XRH vh VDIO VSS sky130_fd_pr__res_high_po w=0.69 l=65 $ 31 kohm, the native ratio adds the rest of the upper edge
-XMRP vgc vgc VDIO VDIO sky130_fd_pr__pfet_01v8_lvt w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 2.4 times the catch density, which sets the lower edge
+XRL VDIO vrl VSS sky130_fd_pr__res_high_po w=0.69 l=65 $ 31 kohm, about 25 mV of the lower edge
+XMRP vgc vgc vrl vrl sky130_fd_pr__pfet_01v8_lvt w=140 l=1.5 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ the catch's density at 1.4 uA
 XMLS vlb VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.39 uA
 XMLD vlb vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRB vgc vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ lvt, since vgc falls to 0.09 V at ss -40 C
+XMRB vgc vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 0.82 uA; lvt, since vgc falls to 0.09 V at sf -40 C
 Cw_vgcn vgcn VSS 20f
 Cw_vgc vgc VSS 20f
 
