@@ -770,6 +770,41 @@ capacitance (signoff run signoff/opatrak_core.toml --only drc,lvs,pex):
 
 The schematic's junction areas and perimeters are those of the drawn fingers.
 
+The switch and cascode rows are mirrored about the replica, in the order A.I A.O R B.O B.I,
+so that group B's gate lanes, bootstrap capacitors and joined-drain drop are group A's
+drawn the other way round. The out paths sit beside the replica, which keeps the OUT
+straps short. Each of these rows ends in one finger of its own device on both sides,
+whose gate, drain and source are tied to the side's rail as the unit dummies are, so
+that LVS drops them.
+
+Mirroring alone is not enough. The joined-drain tracks are nested (group A's reaches the
+outer units, group B's the inner ones), so the upper gate lane lies 1.15 um under group
+B's track and 2.15 um under group A's on both halves. We run a rail line on second metal
+at the replica track's height between the lanes and the tracks, over the tracks' whole
+reach, with its ends dropped to the tap row. The table gives the extracted wiring
+capacitance (``signoff run signoff/opatrak_core.toml``) of the earlier layout, with both
+groups in the order O then I and no dummies, and of the mirrored one.
+
+=====================================  =======  =======  ==========  ==========
+Wiring capacitance (fF)                earlier           mirrored
+-------------------------------------  ----------------  ----------------------
+Net or pair                            group A  group B  group A     group B
+=====================================  =======  =======  ==========  ==========
+UPN to own joined drain                0.477    0.722    0.480       0.477
+UPI to own joined drain                0.583    0.482    0.264       0.265
+DNP to own joined drain                0.323    0.548    0.325       0.322
+DNI to own joined drain                0.443    0.329    0.179       0.180
+UP lane to other group's drain, most   0.456    0.318    0.003       0.004
+DN lane to other group's drain, most   0.233    0.185    0.003       0.004
+Joined drain jua or jub, total         25.46    23.76    25.67       24.74
+Joined drain jda or jdb, total         10.53    9.28     10.70       10.16
+=====================================  =======  =======  ==========  ==========
+
+OUTU went from 15.98 fF to 15.12 fF, OUTD from 8.85 fF to 8.01 fF and IDLE from 24.71 fF
+to 26.33 fF, because the OUT strap now spans two path pitches and the IDLE strap four.
+The shield adds 0.7 fF to each UPI lane and 0.6 fF to each DNI lane, against nothing on
+the UPN and DNP lanes. The core's extent and area (8421 um^2) are unchanged.
+
 Bias reference left floating
 ----------------------------
 

@@ -286,8 +286,9 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
      - low
      - The current's rise is now the last rise through half its on-level before its
        fall. The datasheet gives the reference rates, the IREF tolerance and the IREF
-       pin voltage at every corner of both configurations. The ramp, the fold sources,
-       the reference copy and the layout are open.
+       pin voltage at every corner of both configurations. The core's switch and
+       cascode rows are mirrored about the replica and end in dummies (design notes,
+       "Core layout"). The ramp, the fold sources and the reference copy are open.
      - known-answer case charge_turn_on_spike; the dc bench's iref_v
    * - 32
      - CI took 38 min 53 s against its 30 minute aim, most of it in the transient
