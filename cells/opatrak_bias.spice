@@ -12,10 +12,13 @@ XMNCP VCP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58
 XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2.4 times the UP unit's current density: with OUT at VDD - 0.5 V, unit and cascode each keep about their V_dsat at every corner (design notes, Cascode bias at the top of the range)
 
 * CORE CASCODE LINES
-* Each diode sets its cascodes' sources, and so the units' joined drains, about 0.22 V
-* from its rail at every corner. The lines are filtered like VBN: the units sit near
-* their knee, so noise on a cascode gate reaches OUT almost undivided.
-XMPCU vcud vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L of the UP cascodes, so V_SG tracks theirs
+* VCU comes from a replica of the UP stack: a diode at the cascodes' type, L and density on
+* a device of the units' type and L with its gate on the diode's, whose V_SD is then set
+* by the leg current whether it is in triode or not. The single VCD diode already keeps
+* the DN stack saturated. The lines are filtered like VBN, since noise on a cascode gate
+* reaches OUT through the units' output conductance.
+XMTCU vcut vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ at 12 um the UP cascodes fell 46 to 66 mV into triode at VDD - 0.5 V, hot; at 40 um the units did by 70 to 104 mV at ss_cold, ff_hot, sf and fs
+XMPCU vcud vcud vcut VDD sky130_fd_pr__pfet_01v8_lvt w=28.8 l=0.8 ad=8.352 as=8.352 pd=58.18 ps=58.18 $ the UP cascodes' density at 20 uA
 XMNCU vcud IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
 XRCU vcud VCU VSS sky130_fd_pr__res_high_po w=0.69 l=211 $ 100 kohm
 XCCU1 VDD VCU VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 2 x 10 pF, 80 kHz with XRCU
