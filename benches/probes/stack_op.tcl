@@ -72,7 +72,10 @@ foreach {corner config} $corners {
         close $deck
 
         # OPERATING POINT
-        if {[catch {exec ngspice -b $bench/stack_op.sp 2>@1} log]} { fail "ngspice failed at $corner, OUT $out: $log" }
+        cd $bench
+        set status [catch {exec ngspice -b stack_op.sp 2>@1} log]
+        cd $root
+        if {$status} { fail "ngspice failed at $corner, OUT $out: $log" }
         set values [dict create]
         foreach line [split $log \n] {
             if {[regexp {^@m\.xdut\.xpump\.xcore\.(\w+)\.m\w+\[(\w+)\] = (\S+)} $line -> instance parameter value]} {
