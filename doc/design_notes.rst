@@ -13,6 +13,155 @@ benches at reltol 1e-6, and "the tree" is that circuit with no probe patch, on t
 schematic core. The entries of the quiet-steering core come first; those of the first
 circuit follow them as they were written then.
 
+Steering cascodes with kicked gates (tried, not landed)
+-------------------------------------------------------
+
+The landed switching rests on two fixed cancellations: the bootstrap MIMs kick the off
+cascode's source by C x VDD, and make-before-break comes from slow opening edges. The
+charge split below shows where that fails. We tried a form without either, on the
+schematic, and did not land it.
+
+The form takes out the switch pairs. Each path's cascode steers by its own gate: the
+gate sits on VCU or VCD while the path is on and is lifted towards its rail through a
+20 fF MIM from the path's steering line while it is off. A pass pair refreshes the gate
+to its line while the path is on, and an off device holds an off gate towards the rail
+at DC. The joined drain is the source of both cascodes, so there is no floating node,
+nothing left to drain into OUT and no sag to share at turn-on. The driver is a phase
+generator whose two lines part by one stage, with a transmission gate in the UP path so
+that both sides pass the same number of stages. Cascodes are L 0.35 and the cascode
+lines unfiltered, since the refresh draws charge from them each cycle.
+
+Probe steering_cascodes (``tclsh benches/probes/run.tcl benches/probes/steering_cascodes.patch
+BENCH CORNER VPOS``, schematic; sf through ``signoff sim signoff/opatrak_skewed.toml`` on a
+copy with the patch applied):
+
+=================================  =====================  =====================  =====================
+figure (vpos 0.5 unless named)     tt                     ss_cold                ff_hot
+=================================  =====================  =====================  =====================
+narrow qnet, fC (100 / 25 MHz)     1.43 / 1.41            0.97 / 0.76            2.87 / 3.13
+tail_up / tail_dn at 25 MHz, fC    0.02 / -0.01           -0.02 / 0.01           0.07 / -0.01
+narrow gain UP / DN, uA            100.78 / 105.13        97.78 / 103.59         94.32 / 98.79 (vpos 0)
+turnoff_skew, ps (SEL low / high)  10.67 / 17.36          6.73 / 14.91           16.72 / 20.45
+=================================  =====================  =====================  =====================
+
+The tail is gone and the charge per cycle no longer depends on the rate. Four things
+kept it from landing:
+
+- A floating gate carries its charge from cycle to cycle, so a landing error at turn-on
+  is only removed by the refresh. At sf the function bench's trains read UP's own gain
+  as -58 uA (vpos 0.5): the OUT gate landed 87 mV below VCU, the joined drain dipped by
+  60 mV, and both cascodes conducted for about 75 ps, since the UPI line's path has a
+  series-NMOS NAND that is slow there.
+- With SEL low the skew reads 0.68 to 5.80 ps at sf and 15.26 to 26.29 ps at fs, but
+  with SEL high it reaches 20.45 ps at ff_hot (vpos 0.5), 30.83 ps at fs (vpos 1) and
+  231.95 ps at sf (vpos 0).
+- It takes 1.076 mW at tt (charge bench, vpos 0.5), over the 1.05 mW aim, against
+  1.027 mW for the landed circuit in the CI run of commit c71f6b0.
+- The pin-to-current delays grow to 230 to 465 ps, against 200 to 290 ps.
+
+Probe steering_inner_refresh drives each refresh pair only inside its path's on phase
+(the second half through a local inverter), with kick capacitors of 10.6 fF and 7.6 fF
+and final stages twice as wide. It reads UP's gain at ss_cold as 119.69 uA against
+DN's 103.91 uA (vpos 0), and the skew as 25.28 ps (tt), 19.43 ps (ss_cold) and
+31.14 ps (ff_hot): the local inverter keeps the refresh on for the first part of the
+kick at turn-off, and the smaller kick turns the cascodes off later in the edge. A
+third trial, with standard PMOS cascodes so that VCU sits low enough for an NMOS-only
+refresh at every corner, moved the skew far outside its row; it was not kept as a
+probe, so no figure of it is given here.
+
+What the form still needs is a refresh that acts only inside each phase at every
+corner, two steering lines that part by one fast stage at any P/N skew, and the trains
+at sf checked from the first cycle. The rows that the landed switching misses stay in
+signoff/pending with these trials recorded against them.
+
+Replica amplifier's window at 1.62 V and -40 C
+----------------------------------------------
+
+At sf the replica loop did not regulate (design review, finding 40). The lower edge of
+UPR's window is vgc + V_SG(XMKP), with vgc = VDIO - V_SG(XMRP). At sf VDIO is only
+0.74 V and an L 3 lvt PMOS needs about that much V_SG at a microampere or two, so vgc
+was pushed to 17 mV (entry "Rows of the switching on the landed circuit"), XMRB went
+into triode and the edge landed on VDIO.
+
+The catch pair is now short and wide (XMKP 240/1.5, XMRP 140/1.5 at the catch's
+density), and most of the edge's offset is the drop of a 31 kohm resistor (XRL) between
+VDIO and XMRP's source. The amplifier's current is unchanged. Probe window_op
+(``tclsh benches/probes/window_op.tcl signoff/opatrak_skewed.toml sf``, schematic,
+OUT at VDD/2) reads vgc at 88.3 mV, XMRB at 88.3 mV of V_DS against 42.3 mV of V_dsat
+and 0.83 uA, and UPR 7.9 mV below VDIO, inside the window. On the extracted core
+(``signoff sim`` of the dc bench, commit 6313bb4) the UP/DN mismatch reads 0.019 % at
+sf, 0.045 % at fs, 0.0014 % at tt, 0.00015 % at ss_cold and 0.017 % at ff_hot. The
+loop bench reads 66.2 to 67.5 deg and 3.01 to 3.22 MHz at tt, 70.8 to 71.9 deg at
+ss_cold and 63.6 to 65.3 deg at ff_hot, and the start-up bench at ss_cold 23.6, 10.9
+and 2.9 us (bias, replica, buffer).
+
+Where each side's charge goes
+-----------------------------
+
+Probe charge_split (``tclsh benches/probes/charge_split.tcl CONFIG CORNER 0``) runs the
+narrow benches at 100 MHz and 25 MHz on the extracted core and splits each side's charge
+per 300 ps pulse into the units' current over the pulse (on-level times the time
+between the current's half-level crossings), the tail from 2 ns after the pin falls to
+the next pulse, and the switching charge, which is the rest. At vpos 0, commit 2e7d616:
+
+==========  ======  ================================  ================================
+corner      side    100 MHz: total / units /          25 MHz: total / units /
+                    switching / tail, fC              switching / tail, fC
+==========  ======  ================================  ================================
+ff_hot      UP      36.70 / 23.55 / 3.23 / 9.91       38.92 / 21.70 / 0.87 / 16.35
+ff_hot      DN      27.83 / 22.76 / 3.31 / 1.76       27.75 / 22.64 / 3.03 / 2.09
+ss_cold     UP      30.04 / 24.33 / 5.53 / 0.18       30.20 / 24.25 / 5.22 / 0.73
+ss_cold     DN      28.86 / 26.11 / 2.77 / -0.02      28.85 / 26.09 / 2.74 / 0.03
+sf          UP      33.07 / 24.75 / 7.57 / 0.75       33.52 / 24.52 / 6.68 / 2.32
+sf          DN      29.15 / 28.64 / 0.56 / -0.06      29.14 / 28.61 / 0.59 / -0.06
+fs          UP      35.25 / 23.41 / 2.21 / 9.64       37.33 / 21.17 / 0.26 / 15.90
+fs          DN      26.10 / 20.79 / 4.40 / 0.91       25.98 / 20.73 / 4.02 / 1.23
+==========  ======  ================================  ================================
+
+- Hot (ff_hot, fs) the net charge is UP's tail: the off OUT cascode's source is left
+  above cut-off after the bootstrap kick and drains into OUT for the rest of the cycle,
+  9.6 to 9.9 fC in 10 ns and 15.9 to 16.4 fC in 40 ns. DN's tail is 0.9 to 2.1 fC.
+- Cold (ss_cold, sf) the tails are small and UP's excess is switching charge, 5.2 to
+  7.6 fC against DN's 0.6 to 2.8 fC: the kick overshoots there.
+- UP's units' part is 1.8 to 3.9 fC below DN's cold and 0.8 to 2.6 fC above it hot,
+  so the two sides' pulses are not of one width at the skewed and extreme corners.
+
+The cancellation that sets all three is the fixed kick, which is what the steering
+trial above removes.
+
+The stack at the range ends
+---------------------------
+
+The single VCU diode put the UP cascodes 13 mV (ff_hot) and 37 mV (fs) into triode with
+OUT at VDD - 0.5 V, while the units kept 68 to 70 mV (design review, findings 28 and
+37). VCU now comes from a replica of the UP stack: a diode at the cascodes' type, L and
+density at 20 uA, above an lvt PMOS of the units' L whose gate is on the diode's gate. Its
+V_SD, the distance of the joined drains from VDD, is set by the leg current whether it
+is in triode or not. With that device 12 um wide the cascodes still fell 46 to 66 mV
+short at ff_hot and fs; at 40 um the units fell 70 to 104 mV into triode; 18 um is
+kept. The DN stack was already saturated at 0.5 V and keeps its diode.
+
+Probe stack_op (``tclsh benches/probes/stack_op.tcl``, schematic, commit 976c30a), least
+V_DS - V_dsat in mV of a group's unit / cascode, UP and DN held on (the replica's
+devices are within 5 mV of the group's):
+
+==========  ===============  ===============  ===============  ===============
+corner      DN at 0.4 V      DN at 0.5 V      UP at VDD-0.5 V  UP at VDD-0.4 V
+==========  ===============  ===============  ===============  ===============
+tt          50 / 21          53 / 120         26 / 121         19 / 22
+ss_cold     64 / 68          66 / 168         7 / 198          3 / 99
+ff_hot      18 / -43         30 / 55          33 / 25          12 / -73
+sf          48 / 91          49 / 191         6 / 209          3 / 110
+fs          31 / -72         51 / 25          30 / 8           6 / -90
+==========  ===============  ===============  ===============  ===============
+
+Every cascode and unit is saturated at 0.5 V and VDD - 0.5 V at every corner, with
+6 to 8 mV to spare at the thinnest (cold UP units, the fs UP cascode). At 0.4 V and
+VDD - 0.4 V the stack is too short hot: unit, switch and cascode need 441 mV at ff_hot
+and 463 mV at fs on the UP side. Wider UP cascodes or a lower unit overdrive are the
+remaining levers, both a change of the core. The steeper placement costs the hot corners
+some tail: the UP tail at ff_hot, vpos 0, 25 MHz rose from 15.91 fC to 16.35 fC.
+
 Rows of the switching on the landed circuit
 -------------------------------------------
 
@@ -777,13 +926,14 @@ straps short. Each of these rows ends in one finger of its own device on both si
 whose gate, drain and source are tied to the side's rail as the unit dummies are, so
 that LVS drops them.
 
-Mirroring alone is not enough. The joined-drain tracks are nested (group A's reaches the
-outer units, group B's the inner ones), so the upper gate lane lies 1.15 um under group
-B's track and 2.15 um under group A's on both halves. We run a rail line on second metal
-at the replica track's height between the lanes and the tracks, over the tracks' whole
-reach, with its ends dropped to the tap row. The table gives the extracted wiring
-capacitance (``signoff run signoff/opatrak_core.toml``) of the earlier layout, with both
-groups in the order O then I and no dummies, and of the mirrored one.
+The mirrored rows give both groups the same coupling from their out-path lanes (UPN,
+DNP) to their own joined drains. The idle-path lanes still see the two groups' drains
+differently, because the joined-drain tracks are nested (group A's reaches the outer
+units, group B's the inner ones) and the upper lane lies nearer group B's track on both
+halves. Each idle lane's coupling to both drains together is the same for both groups.
+The table gives the extracted wiring capacitance (``signoff run
+signoff/opatrak_core.toml``) of the earlier layout, with both groups in the order O then
+I and no dummies, and of the mirrored one.
 
 =====================================  =======  =======  ==========  ==========
 Wiring capacitance (fF)                earlier           mirrored
@@ -791,19 +941,28 @@ Wiring capacitance (fF)                earlier           mirrored
 Net or pair                            group A  group B  group A     group B
 =====================================  =======  =======  ==========  ==========
 UPN to own joined drain                0.477    0.722    0.480       0.477
-UPI to own joined drain                0.583    0.482    0.264       0.265
+UPN to the other group's drain         0.007    0.318    0.001       0.004
+UPI to own joined drain                0.583    0.482    0.580       0.727
+UPI to the other group's drain         0.456    0.001    0.462       0.315
 DNP to own joined drain                0.323    0.548    0.325       0.322
-DNI to own joined drain                0.443    0.329    0.179       0.180
-UP lane to other group's drain, most   0.456    0.318    0.003       0.004
-DN lane to other group's drain, most   0.233    0.185    0.003       0.004
-Joined drain jua or jub, total         25.46    23.76    25.67       24.74
-Joined drain jda or jdb, total         10.53    9.28     10.70       10.16
+DNP to the other group's drain         0.007    0.185    0.000       0.004
+DNI to own joined drain                0.443    0.329    0.441       0.555
+DNI to the other group's drain         0.233    0.001    0.241       0.183
+Joined drain jua or jub, total         25.46    23.76    25.46       23.76
+Joined drain jda or jdb, total         10.53    9.28     10.53       9.28
 =====================================  =======  =======  ==========  ==========
 
 OUTU went from 15.98 fF to 15.12 fF, OUTD from 8.85 fF to 8.01 fF and IDLE from 24.71 fF
 to 26.33 fF, because the OUT strap now spans two path pitches and the IDLE strap four.
-The shield adds 0.7 fF to each UPI lane and 0.6 fF to each DNI lane, against nothing on
-the UPN and DNP lanes. The core's extent and area (8421 um^2) are unchanged.
+The core's extent and area (8421 um^2) are unchanged.
+
+A rail line on second metal between the lanes and the tracks made the idle lanes'
+couplings equal too (0.264 fF and 0.265 fF for UPI, 0.179 fF and 0.180 fF for DNI) but
+added 0.7 fF to each UPI lane and 0.6 fF to each DNI lane. With it the narrow-pulse gain
+at ff_hot, vpos 0.5 fell below its row: 89.69 uA in the CI run of commit 2e7d616,
+against 90.41 uA with the earlier layout (``signoff sim`` of narrow_function on commit
+6313bb4) and 91.33 uA with the mirrored rows and no rail line (the same bench on the
+layout of this entry, with the single VCU diode). The rail line was taken out.
 
 Bias reference left floating
 ----------------------------

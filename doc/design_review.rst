@@ -17,10 +17,12 @@ the specification was eased for any of them.
 
 Findings 26 to 39 come from the review of the landed circuit (numbered 25 to 38 there),
 probed at corners and rates that no row ran, and from the review of the plan's revision
-that followed it. Finding 40 is the skewed configuration's own, from its first run. The rows that see them are built and run on the landed circuit. The
-circuit changes that answer findings 26 to 30, 34 and 37 are still to be made, and every
-row that the landed circuit misses stands in signoff/pending with its figure. Findings
-35 and 36 concern power-down, which is not built yet.
+that followed it. Finding 40 is the skewed configuration's own, from its first run. The rows that see them are built and run on the landed circuit.
+Findings 28, 37 and 40 are answered in the circuit and the switch and cascode rows of
+finding 31 in the layout. For findings 26, 27 and 29 a switching form with steering
+cascodes was tried by path and not landed (design notes, "Steering cascodes with kicked
+gates"), and every row that the landed circuit misses stands in signoff/pending with its
+figure. Findings 35 and 36 concern power-down, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -240,17 +242,22 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
        cycle depends on the reference period: 300 ps pulses at OUT = 0.5 V give 7.95 fC
        at 100 MHz and 10.02 fC at 25 MHz.
      - high
-     - Open. The off cascode's source is to get a defined level that tracks the
-       cascode's threshold.
+     - Open. Steering cascodes whose gates are kicked towards the rail while off, tried
+       by path, left under 0.1 fC after a pulse at both rates but were not landed
+       (design notes, "Steering cascodes with kicked gates"). The charge split shows the
+       landed circuit's tail: UP 16.35 fC and 15.90 fC at 25 MHz (ff_hot, fs, vpos 0),
+       DN 2.1 fC at most.
      - the project's row narrow_net_charge_25mhz (300 ps pulses at 25 MHz, 10 fC or
-       less) in both configurations; the charge bench prints each side's tail, the
-       charge it delivers from 2 ns after its pin falls (tail_up_fc, tail_dn_fc)
+       less) in both configurations, listed in signoff/pending; the charge bench prints
+       each side's tail (tail_up_fc, tail_dn_fc); probe charge_split; the stretch row
+       narrow_net_charge_stretch (3 fC)
    * - 27
      - The turn-off race is a PMOS edge against an NMOS edge, and no skewed corner was
        run: 31.2 ps at sf and 39.0 ps at fs against the 20 ps row.
      - high
-     - Open. Make-before-break is to come from a delay between the phases, with fast
-       opening edges on both sides.
+     - Open. The steering trial's phase generator, with a transmission gate so that both
+       sides pass the same stages, read 0.7 to 5.8 ps at sf and 15.3 to 26.3 ps at fs
+       with SEL low, but 30.8 ps at fs and 232 ps at sf with SEL high (design notes).
      - signoff/opatrak_skewed.toml (sf at 1.62 V and -40 C, fs at 1.98 V and 125 C)
        with turnoff_skew, turnoff_skew_half, narrow_net_charge, net_charge, narrow_gain,
        narrow_gain_up, narrow_gain_dn and function; turnoff_skew_half in
@@ -259,16 +266,19 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
      - The UP cascodes are in triode at the top of the range when hot (V_SD 0.183 V
        against V_dsat 0.197 V at ff_hot, OUT at VDD - 0.5 V).
      - medium
-     - Open. VCU and VCD are to come from a replica of the stack, with the cascodes
-       resized.
-     - function at vpos 1 in both configurations
+     - VCU comes from a replica of the UP stack, so the UP cascodes keep 25 mV (ff_hot)
+       and 8 mV (fs) over V_dsat at VDD - 0.5 V, and the units 6 to 33 mV (design notes,
+       "The stack at the range ends").
+     - probe stack_op at tt, ss_cold, ff_hot, sf and fs; function at vpos 1 in both
+       configurations
    * - 29
      - Inside a 300 ps pulse the current never settles, so the narrow-pulse gain is set
        by the turn-on transient and its fixed kick.
      - medium
-     - Open, with findings 26 and 27.
+     - Open, with findings 26 and 27. The charge split gives the landed circuit's
+       switching charge per pulse at each corner.
      - narrow_gain, narrow_gain_up and narrow_gain_dn at every corner of both
-       configurations
+       configurations; the stretch row narrow_gain_150ps_stretch on 150 ps pulses
    * - 30
      - The gain rows average UP and DN, so one side can miss while the row passes (UP
        88.3 uA and DN 98.4 uA at ff_hot, vpos 0, where the row reads 93.3 uA).
@@ -309,8 +319,8 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
      - Whatever keeps an off OUT cascode near conduction feeds OUT for the whole cycle,
        and a clamp cannot hold a standing current of 50 nA.
      - high
-     - A keep-alive, if one is used, is to be a scaled copy of the units in the replica
-       in the same ratio.
+     - No keep-alive is used. The landed off paths keep no current, and the steering
+       trial holds an off cascode by its gate, not by a current.
      - the project's row off_current (current into OUT with UP and DN low, 50 nA or
        less over 0.5 V to VDD - 0.5 V) in both configurations; known-answer cases
        dc_off_low_end and dc_off_high_end
@@ -330,8 +340,11 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
      - 50 mV over V_dsat does not fit the stack at ff_hot: -23 mV (UP) and -10 mV (DN)
        at 0.4 V and VDD - 0.4 V.
      - medium
-     - Open. Each cascode is to be saturated at 0.5 V and VDD - 0.5 V at every corner.
-     - function at vpos 0 and 1; headroom
+     - Every cascode and unit is saturated at 0.5 V and VDD - 0.5 V at every corner, 6
+       mV at the least. At 0.4 V and VDD - 0.4 V the cascodes fall 43 to 90 mV short at
+       ff_hot and fs, where the UP stack needs 441 to 463 mV; wider UP cascodes are the
+       lever left.
+     - probe stack_op; function at vpos 0 and 1; headroom
    * - 38
      - The new rows would about double the transient load while reltol is at its
        converged floor.
@@ -351,5 +364,7 @@ row that the landed circuit misses stands in signoff/pending with its figure. Fi
        reference has no room, its gate vgc sits at 17 mV, the catch XMKP holds UPR at
        VDIO, and UP delivers 94.4 to 95.1 uA against DN's 100.3 to 100.8 uA (6.36 %).
      - high
-     - Open. The window's lower edge is to be given room at fast PMOS and cold.
-     - updn_mismatch in signoff/opatrak_skewed.toml (listed in signoff/pending)
+     - The catch pair is short and wide and most of the lower edge's offset is a resistor
+       drop below VDIO, so vgc keeps 88 mV at sf (design notes, "Replica amplifier's
+       window at 1.62 V and -40 C").
+     - updn_mismatch in signoff/opatrak_skewed.toml; probe window_op

@@ -573,26 +573,6 @@ proc draw_side {side pitch} {
     stack $rail_x $switch_gate
     vwire m3 $rail_x -0.5 $switch_gate 0.3
 
-    # LANE SHIELD
-    # A rail line at the replica track's height, under the whole reach of the joined-drain
-    # tracks, keeps them off the upper lane. The tracks are nested, so without it the upper
-    # lane would lie nearer group B's track than group A's on both halves. Its ends drop
-    # to the tap row.
-    set y [dict get $track_y R]
-    lassign [dict get $reach R] inner_left inner_right
-    lassign [dict get $reach A] outer_left outer_right
-    set outer_left [expr {$outer_left - 0.5}]
-    set outer_right [expr {$outer_right + 0.5}]
-    foreach {from to} [list $outer_left [expr {$inner_left - 0.3}] [expr {$inner_right + 0.3}] $outer_right] {
-        hwire m2 $from $to $y 0.14
-    }
-    foreach x [list $outer_left $outer_right] {
-        via1 $x $y
-        vwire m1 $x $y $tap_y 0.23
-        pad mcon $x $tap_y 0.17 0.17
-        pad m1 $x $tap_y 0.23 0.29
-    }
-
     # CASCODE DRAINS
     set lowest [dict get [dict get $cascode R] bottom]
     set strap [dict create out [grid [expr {$lowest + 0.45}]] idle [grid [expr {$lowest + 0.95}]] \
