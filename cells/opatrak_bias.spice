@@ -17,7 +17,7 @@ XMPCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=3 ad=8.7 as=8.7 pd=60.5
 * by the leg current whether it is in triode or not. The single VCD diode already keeps
 * the DN stack saturated. The lines are filtered like VBN, since noise on a cascode gate
 * reaches OUT through the units' output conductance.
-XMTCU vcut vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ at 12 um the UP cascodes fell 46 to 66 mV into triode at VDD - 0.5 V, hot; at 40 um the units did by 70 to 104 mV at ss_cold, ff_hot, sf and fs
+XMTCU vcut vcud VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ wider puts the UP units nearer their knee when cold: at 18 um the replica loop's crossover fell to 2.0 MHz at ss_cold, OUT at VDD - 0.5 V
 XMPCU vcud vcud vcut VDD sky130_fd_pr__pfet_01v8_lvt w=28.8 l=0.8 ad=8.352 as=8.352 pd=58.18 ps=58.18 $ the UP cascodes' density at 20 uA
 XMNCU vcud IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA
 XRCU vcud VCU VSS sky130_fd_pr__res_high_po w=0.69 l=211 $ 100 kohm

@@ -44,7 +44,10 @@ path must hold both outputs high for at least 300 ps. That width is what the
 narrow-pulse rows run at every corner and output position (net charge of equal pulses,
 the gain for 100 ps of phase error, and each side's own gain). Each side's output current starts about 200 to
 290 ps after its pin rises (delay table below), so a narrower pulse delivers much less
-than its width times the current. Pulses narrower than 300 ps were not run.
+than its width times the current. Pulses of 150 ps with 50 ps of phase error run as a
+stretch row of the project's own (the gain within 90 uA to 110 uA); the corner tables
+give its figures, which fall outside that range at most corners. Narrower pulses were
+not run.
 
 The rows cover reference rates from 25 MHz to 100 MHz: every row with pulses runs at
 100 MHz, and the net charge of 300 ps pulses also at 25 MHz, where the charge that the
@@ -762,8 +765,11 @@ Blocks
 
 opatrak_bias
    Wide-swing cascode bias from the 20 uA reference: VBN (DN units, through a 100 kohm,
-   40 pF filter with bypasses for start-up), the core's cascode gates VCU and VCD (each a
-   diode of the cascodes' type and length, filtered by 100 kohm and 20 pF), the
+   40 pF filter with bypasses for start-up), the core's cascode gates VCU and VCD
+   (filtered by 100 kohm and 20 pF; VCD from a diode of the DN cascodes' type and
+   length, VCU from a replica of the UP stack, a diode of the cascodes' type, length and
+   density on a device of the units' type and length, so that the UP cascodes keep
+   their saturation at VDD - 0.5 V hot), the
    amplifiers' cascode gates VCN and VCP, the amplifiers' PMOS line VBPA, and VDIO, the
    gate voltage of one UP unit at 25 uA, the centre of the UPR clamp.
 
@@ -785,7 +791,8 @@ opatrak_replica_amp
    driving UPR, Miller-compensated by C_C (1.1 pF) from REP to UPR. Its sense gate has
    its own pin, apart from the C_C terminal. UPR is held within a window about VDIO by
    two catch devices in the output branches, so the loop starts from a discharged
-   filter.
+   filter. The window's lower edge is a resistor drop and a short, wide catch pair
+   below VDIO, so that it keeps room at 1.62 V and -40 C with fast PMOS.
 
 opatrak_buffer
    Unity-gain buffer holding IDLE at OUT: native NMOS pair, folded-cascode first stage,
