@@ -755,10 +755,10 @@ Plots
 
 .. figure:: plots/core_layout.png
 
-   The drawn core, 8421 um^2: the UP units (top) and DN units (bottom) in the order
-   D A B R B A D, with the switch, bootstrap capacitor and cascode rows between them in
-   the order A.I A.O R B.O B.I and a dummy at each row's ends (``make layout``, pictured
-   by layout/render.py).
+   The drawn core, 8421 um^2 (the core has not changed since the picture was drawn at
+   commit 95d5c54): the UP units (top) and DN units (bottom) in the order D A B R B A D,
+   with the groups' switches, bootstrap capacitors and cascodes and the replica's between
+   them (``make layout``, pictured by layout/render.py).
 
 Blocks
 ------

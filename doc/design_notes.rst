@@ -135,32 +135,44 @@ The stack at the range ends
 The single VCU diode put the UP cascodes 13 mV (ff_hot) and 37 mV (fs) into triode with
 OUT at VDD - 0.5 V, while the units kept 68 to 70 mV (design review, findings 28 and
 37). VCU now comes from a replica of the UP stack: a diode at the cascodes' type, L and
-density at 20 uA, above an lvt PMOS of the units' L whose gate is on the diode's gate. Its
-V_SD, the distance of the joined drains from VDD, is set by the leg current whether it
-is in triode or not. With that device 12 um wide the cascodes still fell 46 to 66 mV
-short at ff_hot and fs; at 40 um the units fell 70 to 104 mV into triode; 18 um is
-kept. The DN stack was already saturated at 0.5 V and keeps its diode.
+density at 20 uA, above an lvt PMOS of the units' L whose gate is on the diode's gate.
+Its V_SD, the distance of the joined drains from VDD, is set by the leg current whether
+it is in triode or not. Its width trades the cold units against the hot cascodes, and
+the replica loop sets the limit:
 
-Probe stack_op (``tclsh benches/probes/stack_op.tcl``, schematic, commit 976c30a), least
-V_DS - V_dsat in mV of a group's unit / cascode, UP and DN held on (the replica's
-devices are within 5 mV of the group's):
+- At 12 um the cascodes still fell 46 to 66 mV short at ff_hot and fs.
+- At 18 um every unit and cascode was saturated at 0.5 V and VDD - 0.5 V at every
+  corner, with 6 to 8 mV to spare at the thinnest. But the cold units then sit so near
+  their knee that the replica unit's gain drops: the loop bench at ss_cold, vpos 1 read
+  a crossover of 2.01 MHz (schematic; 2.94 MHz with the single diode and 2.81 MHz at
+  15 um), and the CI run of commit 2e7d616 read replica_crossover 2.08 MHz there,
+  against its row's 2 MHz.
+- At 40 um the units fell 70 to 104 mV into triode at ss_cold, ff_hot, sf and fs.
+
+15 um is kept. The DN stack was already saturated at 0.5 V and keeps its diode.
+
+Probe stack_op (``tclsh benches/probes/stack_op.tcl``, schematic, the circuit of commit
+fecbc82), least V_DS - V_dsat in mV of a group's unit / cascode, UP and DN held on (the
+replica's devices are within 6 mV of the group's):
 
 ==========  ===============  ===============  ===============  ===============
 corner      DN at 0.4 V      DN at 0.5 V      UP at VDD-0.5 V  UP at VDD-0.4 V
 ==========  ===============  ===============  ===============  ===============
-tt          50 / 21          53 / 120         26 / 121         19 / 22
-ss_cold     64 / 68          66 / 168         7 / 198          3 / 99
-ff_hot      18 / -43         30 / 55          33 / 25          12 / -73
-sf          48 / 91          49 / 191         6 / 209          3 / 110
-fs          31 / -72         51 / 25          30 / 8           6 / -90
+tt          50 / 21          53 / 120         52 / 96          42 / -3
+ss_cold     64 / 68          66 / 168         28 / 177         24 / 77
+ff_hot      18 / -43         30 / 55          62 / -5          34 / -103
+sf          48 / 91          49 / 191         26 / 188         23 / 89
+fs          31 / -72         51 / 25          59 / -24         27 / -122
 ==========  ===============  ===============  ===============  ===============
 
-Every cascode and unit is saturated at 0.5 V and VDD - 0.5 V at every corner, with
-6 to 8 mV to spare at the thinnest (cold UP units, the fs UP cascode). At 0.4 V and
-VDD - 0.4 V the stack is too short hot: unit, switch and cascode need 441 mV at ff_hot
-and 463 mV at fs on the UP side. Wider UP cascodes or a lower unit overdrive are the
-remaining levers, both a change of the core. The steeper placement costs the hot corners
-some tail: the UP tail at ff_hot, vpos 0, 25 MHz rose from 15.91 fC to 16.35 fC.
+The units are saturated everywhere, and the DN cascodes at 0.5 V. The UP cascodes at
+VDD - 0.5 V are still 5 mV (ff_hot) and 24 mV (fs) into triode, against 13 mV and 37 mV
+with the single diode. Hot, the UP stack needs 441 mV (ff_hot) and 463 mV (fs) for its
+unit, switch and cascode, against the 500 mV that VDD - 0.5 V leaves, so a replica bias
+can only share out a margin of 37 to 59 mV, and the cold units need theirs from the same
+device. Wider UP cascodes or a lower unit overdrive, both a change of the core, are the
+levers left; at 0.4 V and VDD - 0.4 V the cascodes fall 43 to 122 mV short hot with any
+bias.
 
 Rows of the switching on the landed circuit
 -------------------------------------------
@@ -919,50 +931,53 @@ capacitance (signoff run signoff/opatrak_core.toml --only drc,lvs,pex):
 
 The schematic's junction areas and perimeters are those of the drawn fingers.
 
-The switch and cascode rows are mirrored about the replica, in the order A.I A.O R B.O B.I,
-so that group B's gate lanes, bootstrap capacitors and joined-drain drop are group A's
-drawn the other way round. The out paths sit beside the replica, which keeps the OUT
-straps short. Each of these rows ends in one finger of its own device on both sides,
-whose gate, drain and source are tied to the side's rail as the unit dummies are, so
-that LVS drops them.
+Mirrored switch and cascode rows (drawn, not landed)
+----------------------------------------------------
 
-The mirrored rows give both groups the same coupling from their out-path lanes (UPN,
-DNP) to their own joined drains. The idle-path lanes still see the two groups' drains
-differently, because the joined-drain tracks are nested (group A's reaches the outer
-units, group B's the inner ones) and the upper lane lies nearer group B's track on both
-halves. Each idle lane's coupling to both drains together is the same for both groups.
-The table gives the extracted wiring capacitance (``signoff run
-signoff/opatrak_core.toml``) of the earlier layout, with both groups in the order O then
-I and no dummies, and of the mirrored one.
+The core's switch and cascode rows run A.O A.I R B.O B.I, so the two groups see different
+surroundings, and the extraction couples DNP_B to jdb with 0.548 fF against DNP_A to jda
+with 0.323 fF (design review, finding 31). We drew the rows mirrored about the replica
+(A.I A.O R B.O B.I), with a tied-off dummy finger of each row's device at both ends,
+which LVS drops like the unit dummies. DRC, LVS and the core's row passed, and the REP
+to OUT fault was still caught (``signoff run signoff/opatrak_core.toml`` on the layouts
+of commits 0613add and 639596e). Extracted wiring capacitance in fF:
 
-=====================================  =======  =======  ==========  ==========
-Wiring capacitance (fF)                earlier           mirrored
--------------------------------------  ----------------  ----------------------
-Net or pair                            group A  group B  group A     group B
-=====================================  =======  =======  ==========  ==========
-UPN to own joined drain                0.477    0.722    0.480       0.477
-UPN to the other group's drain         0.007    0.318    0.001       0.004
-UPI to own joined drain                0.583    0.482    0.580       0.727
-UPI to the other group's drain         0.456    0.001    0.462       0.315
-DNP to own joined drain                0.323    0.548    0.325       0.322
-DNP to the other group's drain         0.007    0.185    0.000       0.004
-DNI to own joined drain                0.443    0.329    0.441       0.555
-DNI to the other group's drain         0.233    0.001    0.241       0.183
-Joined drain jua or jub, total         25.46    23.76    25.46       23.76
-Joined drain jda or jdb, total         10.53    9.28     10.53       9.28
-=====================================  =======  =======  ==========  ==========
+=====================================  =================  =================
+pair                                   as drawn, A / B    mirrored, A / B
+=====================================  =================  =================
+UPN to own joined drain                0.477 / 0.722      0.480 / 0.477
+UPN to the other group's drain         0.007 / 0.318      0.001 / 0.004
+UPI to own joined drain                0.583 / 0.482      0.580 / 0.727
+UPI to the other group's drain         0.456 / 0.001      0.462 / 0.315
+DNP to own joined drain                0.323 / 0.548      0.325 / 0.322
+DNP to the other group's drain         0.007 / 0.185      0.000 / 0.004
+DNI to own joined drain                0.443 / 0.329      0.441 / 0.555
+DNI to the other group's drain         0.233 / 0.001      0.241 / 0.183
+=====================================  =================  =================
 
-OUTU went from 15.98 fF to 15.12 fF, OUTD from 8.85 fF to 8.01 fF and IDLE from 24.71 fF
-to 26.33 fF, because the OUT strap now spans two path pitches and the IDLE strap four.
-The core's extent and area (8421 um^2) are unchanged.
+The out-path lanes became equal; the idle-path lanes still differ, because the
+joined-drain tracks are nested and the upper lane lies nearer group B's track on both
+halves. OUTU fell from 15.98 fF to 15.12 fF and OUTD from 8.85 fF to 8.01 fF, and IDLE
+rose from 24.71 fF to 26.33 fF.
 
-A rail line on second metal between the lanes and the tracks made the idle lanes'
-couplings equal too (0.264 fF and 0.265 fF for UPI, 0.179 fF and 0.180 fF for DNI) but
-added 0.7 fF to each UPI lane and 0.6 fF to each DNI lane. With it the narrow-pulse gain
-at ff_hot, vpos 0.5 fell below its row: 89.69 uA in the CI run of commit 2e7d616,
-against 90.41 uA with the earlier layout (``signoff sim`` of narrow_function on commit
-6313bb4) and 91.33 uA with the mirrored rows and no rail line (the same bench on the
-layout of this entry, with the single VCU diode). The rail line was taken out.
+The landed switching has about 20 uA of spread in its narrow-pulse gains over the
+corners against a 20 uA row, and the mirrored rows moved it:
+
+- Mirrored with no more than that, every narrow-pulse gain rose by about 1 uA. The CI
+  run of commit fecbc82 (``.ci/run``, stopped after the first configuration) read DN's
+  own gain at 111.30 uA at ss_cold, vpos 0.5, against its row's 110 uA, and the averaged
+  narrow_gain at 109.86 uA. DN's bootstrap capacitor at 12 fF instead of 13 fF brought
+  ss_cold down to 109.96 uA but DN at ff_hot, vpos 1 to 89.96 uA (narrow_function,
+  extracted), so no size of it holds both.
+- A rail line on second metal between the lanes and the tracks made the idle lanes
+  equal too (0.264 / 0.265 fF for UPI, 0.179 / 0.180 fF for DNI), but added 0.7 fF to
+  each UPI lane and 0.6 fF to each DNI lane, and the averaged narrow_gain fell to
+  89.69 uA at ff_hot, vpos 0.5 (CI run of commit 2e7d616).
+
+The rows are drawn as before until the switching no longer rests on a fixed kick, at
+which point they are to be redrawn mirrored with the new devices. With the rows as drawn
+the same bench reads narrow_gain 90.37 uA at ff_hot, vpos 0.5 and DN's gain 109.96 uA at
+ss_cold, vpos 0.5 (commit 6313bb4 with the cascode bias of commit fecbc82).
 
 Bias reference left floating
 ----------------------------

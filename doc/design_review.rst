@@ -18,8 +18,9 @@ the specification was eased for any of them.
 Findings 26 to 39 come from the review of the landed circuit (numbered 25 to 38 there),
 probed at corners and rates that no row ran, and from the review of the plan's revision
 that followed it. Finding 40 is the skewed configuration's own, from its first run. The rows that see them are built and run on the landed circuit.
-Findings 28, 37 and 40 are answered in the circuit and the switch and cascode rows of
-finding 31 in the layout. For findings 26, 27 and 29 a switching form with steering
+Finding 40 is answered in the circuit and findings 28 and 37 are narrowed by the cascode
+bias. The mirrored and dummied switch and cascode rows of finding 31 were drawn and
+taken back, since they moved the narrow-pulse gains out of their rows. For findings 26, 27 and 29 a switching form with steering
 cascodes was tried by path and not landed (design notes, "Steering cascodes with kicked
 gates"), and every row that the landed circuit misses stands in signoff/pending with its
 figure. Findings 35 and 36 concern power-down, which is not built yet.
@@ -266,9 +267,11 @@ figure. Findings 35 and 36 concern power-down, which is not built yet.
      - The UP cascodes are in triode at the top of the range when hot (V_SD 0.183 V
        against V_dsat 0.197 V at ff_hot, OUT at VDD - 0.5 V).
      - medium
-     - VCU comes from a replica of the UP stack, so the UP cascodes keep 25 mV (ff_hot)
-       and 8 mV (fs) over V_dsat at VDD - 0.5 V, and the units 6 to 33 mV (design notes,
-       "The stack at the range ends").
+     - Open, narrowed. VCU comes from a replica of the UP stack: at VDD - 0.5 V the UP
+       cascodes are 5 mV (ff_hot) and 24 mV (fs) into triode, against 13 mV and 37 mV
+       with the single diode, and the units keep 24 mV or more (design notes, "The stack
+       at the range ends"). A replica that saturated both left the cold units too near
+       their knee for the replica loop.
      - probe stack_op at tt, ss_cold, ff_hot, sf and fs; function at vpos 1 in both
        configurations
    * - 29
@@ -296,9 +299,11 @@ figure. Findings 35 and 36 concern power-down, which is not built yet.
      - low
      - The current's rise is now the last rise through half its on-level before its
        fall. The datasheet gives the reference rates, the IREF tolerance and the IREF
-       pin voltage at every corner of both configurations. The core's switch and
-       cascode rows are mirrored about the replica and end in dummies (design notes,
-       "Core layout"). The ramp, the fold sources and the reference copy are open.
+       pin voltage at every corner of both configurations. The ramp, the fold sources and
+       the reference copy are open, and so are the mirrored switch and cascode rows:
+       drawn mirrored and dummied, they raised every narrow-pulse gain by about 1 uA,
+       and DN's gain at ss_cold went over its row's 110 uA (design notes, "Mirrored switch and
+       cascode rows").
      - known-answer case charge_turn_on_spike; the dc bench's iref_v
    * - 32
      - CI took 38 min 53 s against its 30 minute aim, most of it in the transient
@@ -340,10 +345,11 @@ figure. Findings 35 and 36 concern power-down, which is not built yet.
      - 50 mV over V_dsat does not fit the stack at ff_hot: -23 mV (UP) and -10 mV (DN)
        at 0.4 V and VDD - 0.4 V.
      - medium
-     - Every cascode and unit is saturated at 0.5 V and VDD - 0.5 V at every corner, 6
-       mV at the least. At 0.4 V and VDD - 0.4 V the cascodes fall 43 to 90 mV short at
-       ff_hot and fs, where the UP stack needs 441 to 463 mV; wider UP cascodes are the
-       lever left.
+     - Open, narrowed as finding 28. The units are saturated everywhere and the DN
+       cascodes at 0.5 V; the UP cascodes miss by 5 mV and 24 mV at VDD - 0.5 V hot, and
+       at 0.4 V and VDD - 0.4 V the cascodes fall 43 to 122 mV short at ff_hot and fs,
+       where the UP stack needs 441 to 463 mV. Wider UP cascodes or a lower unit
+       overdrive are the levers left.
      - probe stack_op; function at vpos 0 and 1; headroom
    * - 38
      - The new rows would about double the transient load while reltol is at its

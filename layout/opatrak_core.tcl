@@ -121,8 +121,7 @@ proc bbox_of {layer} {
 # where they are wired: full-length metal beside the gates and the other columns would add
 # some femtofarads to the joined drains and to OUTU, OUTD and IDLE. Local interconnect
 # still runs the whole finger. The generator's viasrc covers the odd columns, which are
-# the drains here. A dummy has first metal on every column, under the sheet that ties it
-# to the rail.
+# the drains here.
 proc contact_stretch {x from to} {
     rect mcon [expr {$x - 0.085}] $from [expr {$x + 0.085}] $to
     rect m1 [expr {$x - 0.115}] [expr {$from - 0.06}] [expr {$x + 0.115}] [expr {$to + 0.06}]
@@ -150,7 +149,7 @@ proc draw_device {name} {
     load $cell
     box values 0 0 0 0
     set unit [string match *unit $name]
-    set cascode [expr {!$above && ![string match *dummy* $name]}]
+    set cascode [string match *cascode $name]
     set drains [expr {$unit || $cascode ? 0 : 100}]
     set sources [expr {$cascode ? 0 : 100}]
     set parameters [dict merge [sky130::${model}_defaults] [dict create \
@@ -279,19 +278,6 @@ proc span {xs} {
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
 
-proc sheet {placed from to} {
-    lassign [span [concat [dict get $placed sources] [dict get $placed drains]]] left right
-    rect m1 [expr {$left - 0.115}] $from [expr {$right + 0.115}] $to
-}
-
-# A row-end dummy's inner edge lies where a sixth path's device would begin, so that the
-# end paths see the same gap to it as to their inner neighbours.
-proc dummy_x {side row pitch end} {
-    global info
-    set inner [expr {3 * $pitch - [dict get $info(${side}_$row) width] / 2.0}]
-    return [expr {$end * ($inner + [dict get $info(${side}_dummy_$row) width] / 2.0)}]
-}
-
 # SIDE
 # Drawn with the guard ring's inner centre line on y = 0 and the units at the top. The DN
 # side is the same drawing flipped below the UP side, with the outputs of both sides
@@ -304,11 +290,9 @@ proc draw_side {side pitch} {
     set unit ${side}_unit
     set sign [expr {$side eq "up" ? 1 : -1}]
 
-    # Paths left to right: group A idle and out, replica, group B out and idle. Group B is
-    # group A mirrored about the replica, and the out paths sit inside so that the OUT
-    # strap stays short.
-    set paths {A.I A.O R B.O B.I}
-    set path_x [dict create A.I [expr {-2 * $pitch}] A.O [expr {-$pitch}] R 0 \
+    # Paths left to right: group A out and idle, replica, group B out and idle
+    set paths {A.O A.I R B.O B.I}
+    set path_x [dict create A.O [expr {-2 * $pitch}] A.I [expr {-$pitch}] R 0 \
         B.O $pitch B.I [expr {2 * $pitch}]]
     set rail_x [grid [expr {$sign * $pitch / 4.0}]]   ;# other side's rail to the held-on switch
     set replica_x [expr {-$rail_x}]                    ;# replica unit drain down to its switch
@@ -323,10 +307,6 @@ proc draw_side {side pitch} {
     foreach path $paths {
         set kind [expr {$path eq "R" ? "r" : ""}]
         dict set cascode $path [place ${side}_${kind}cascode [dict get $path_x $path] $cascode_gate]
-    }
-    set dummy [dict create]
-    foreach end {-1 1} {
-        dict set dummy cascode$end [place ${side}_dummy_cascode [dummy_x $side cascode $pitch $end] $cascode_gate]
     }
 
     # SWITCH ROW
@@ -352,14 +332,12 @@ proc draw_side {side pitch} {
         dict set switch $path [place ${side}_${kind}switch [dict get $path_x $path] $switch_gate]
         set shortest [expr {min($shortest, [dict get $d top] - [dict get $d bottom])}]
     }
-    foreach end {-1 1} {
-        dict set dummy switch$end [place ${side}_dummy_switch [dummy_x $side switch $pitch $end] $switch_gate]
-    }
     set switch_top [dict get [dict get $switch R] top]
     set strap_y [grid [expr {$switch_top - $shortest / 2.0}]]
 
-    # A group's two capacitors flank its switch pairs, the I path's toward the row's end.
-    set facing [dict create A.I -1 A.O 1 B.O -1 B.I 1]
+    # O paths have their capacitor on the left, I paths on the right, so that each lies
+    # outside its group's switch pair.
+    set facing [dict create A.O -1 A.I 1 B.O -1 B.I 1]
     set stack_x [dict create]
     foreach path [dict keys $facing] {
         set placed [dict get $switch $path]
@@ -390,10 +368,6 @@ proc draw_side {side pitch} {
     lassign [dict get $info(${side}_bootstrap) plate] left - right -
     set half_switch [expr {[dict get $info(${side}_switch) width] / 2.0}]
     set half_cluster [expr {2 * $pitch + max($pitch / 2.0, $half_switch + $::stack_gap + $::plate_clear + $right - $left)}]
-    foreach row {switch cascode} {
-        set outer [expr {[dummy_x $side $row $pitch 1] + [dict get $info(${side}_dummy_$row) width] / 2.0}]
-        set half_cluster [expr {max($half_cluster, $outer)}]
-    }
     set ring_right [grid [expr {max($half_row, $half_cluster) + 1.2}]]
     set ring_left [expr {-$ring_right}]
     set ring_top [grid [expr {$unit_gate + 2.4}]]
@@ -449,7 +423,6 @@ proc draw_side {side pitch} {
         }
         lassign [span [concat $xs $drop]] from to
         strap $y [expr {$from - 0.16}] [expr {$to + 0.16}] [concat $xs $drop]
-        dict set reach $group [list [expr {$from - 0.16}] [expr {$to + 0.16}]]
         via2 $drop $y
         vwire m3 $drop $strap_y $y 0.3
         via2 $drop $strap_y
@@ -504,24 +477,12 @@ proc draw_side {side pitch} {
         hwire m1 [expr {$from - 0.115}] [expr {$to + 0.115}] $y 0.23
     }
 
-    # ROW-END DUMMIES
-    # One sheet of first metal over each dummy ties its gate, drain and source. The switch
-    # dummy's sheet joins the cascode dummy's, which runs down onto the guard ring.
-    foreach end {-1 1} {
-        set upper [dict get $dummy switch$end]
-        set lower [dict get $dummy cascode$end]
-        set y [grid [expr {[dict get $lower top] + 0.5}]]
-        sheet $lower -0.15 [expr {$y + 0.115}]
-        sheet $upper [expr {$y - 0.115}] [expr {[dict get $upper gate] + 0.115}]
-        hwire m1 [dict get $lower x] [dict get $upper x] $y 0.23
-    }
-
     # BOOTSTRAP CAPACITORS
     # The top plate takes the source node from a stack beside the switches, on fourth
     # metal. The bottom plate rises on third metal to the gate lane of the group's other
     # path.
     set lanes [dict create A.O [lindex $lane_y 0] A.I [lindex $lane_y 1] \
-        B.O [lindex $lane_y 0] B.I [lindex $lane_y 1]]
+        B.I [lindex $lane_y 0] B.O [lindex $lane_y 1]]
     set partner [dict create A.O A.I A.I A.O B.O B.I B.I B.O]
     set taps [dict create]
     foreach path [dict keys $facing] {
@@ -605,9 +566,8 @@ proc draw_side {side pitch} {
     foreach path $paths {
         set right [expr {max($right, [lindex [dict get [dict get $cascode $path] gates] end])}]
     }
-    # The line starts at the first path's gate, clear of the dummy's sheet.
-    set entry [lindex [dict get [dict get $cascode [lindex $paths 0]] gates] 0]
-    hwire m1 [expr {$entry - 0.145}] [expr {$right + 0.145}] $cascode_gate 0.23
+    set entry [expr {$ring_left + 0.7}]
+    hwire m1 $entry [expr {$right + 0.145}] $cascode_gate 0.23
     via1 $entry $cascode_gate
     hwire m2 [expr {$ring_left - $pin_out}] $entry $cascode_gate 0.14
 
@@ -624,13 +584,6 @@ proc draw_side {side pitch} {
 }
 
 # TOP
-# Each switch and cascode row ends in one finger of the row's device on either side.
-foreach side {up dn} {
-    foreach row {switch cascode} {
-        lassign $device(${side}_$row) model width length fingers
-        set device(${side}_dummy_$row) [list $model [expr {double($width) / $fingers}] $length 1]
-    }
-}
 foreach name [array names device] {
     if {[string match *bootstrap $name]} { draw_capacitor $name } else { draw_device $name }
 }

@@ -148,8 +148,8 @@ One bench at one corner, as used while designing (after `make layout`):
     signoff sim signoff/opatrak.toml BENCH --corner C --at vpos=V
 
 with BENCH one of dc, ratio, charge, narrow, narrow_25mhz, noise, loop, buffer, startup,
-function, narrow_function, sel_change, model, C one of tt, ss_cold, ff_hot, and V one of
-0, 0.5, 1 (OUT at 0.5 V, VDD/2, VDD - 0.5 V). signoff/opatrak_skewed.toml runs the
+function, narrow_function, narrow_function_150ps, sel_change, model, C one of tt, ss_cold,
+ff_hot, and V one of 0, 0.5, 1 (OUT at 0.5 V, VDD/2, VDD - 0.5 V). signoff/opatrak_skewed.toml runs the
 timing and charge rows at the skewed corners sf and fs in the same way. The probes that
 the design notes cite are in benches/probes and signoff/probes. CI runs `.ci/run`, which checks its tools and calls `make check`; after a
 run, `tclsh doc/results.tcl "RUN"` writes the tables above and the datasheet's from its
