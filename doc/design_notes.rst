@@ -102,28 +102,28 @@ Probe charge_split (``tclsh benches/probes/charge_split.tcl CONFIG CORNER 0``) r
 narrow benches at 100 MHz and 25 MHz on the extracted core and splits each side's charge
 per 300 ps pulse into the units' current over the pulse (on-level times the time
 between the current's half-level crossings), the tail from 2 ns after the pin falls to
-the next pulse, and the switching charge, which is the rest. At vpos 0, commit 2e7d616:
+the next pulse, and the switching charge, which is the rest. At vpos 0, commit bf0e5ea:
 
 ==========  ======  ================================  ================================
 corner      side    100 MHz: total / units /          25 MHz: total / units /
                     switching / tail, fC              switching / tail, fC
 ==========  ======  ================================  ================================
-ff_hot      UP      36.70 / 23.55 / 3.23 / 9.91       38.92 / 21.70 / 0.87 / 16.35
-ff_hot      DN      27.83 / 22.76 / 3.31 / 1.76       27.75 / 22.64 / 3.03 / 2.09
-ss_cold     UP      30.04 / 24.33 / 5.53 / 0.18       30.20 / 24.25 / 5.22 / 0.73
-ss_cold     DN      28.86 / 26.11 / 2.77 / -0.02      28.85 / 26.09 / 2.74 / 0.03
-sf          UP      33.07 / 24.75 / 7.57 / 0.75       33.52 / 24.52 / 6.68 / 2.32
-sf          DN      29.15 / 28.64 / 0.56 / -0.06      29.14 / 28.61 / 0.59 / -0.06
-fs          UP      35.25 / 23.41 / 2.21 / 9.64       37.33 / 21.17 / 0.26 / 15.90
-fs          DN      26.10 / 20.79 / 4.40 / 0.91       25.98 / 20.73 / 4.02 / 1.23
+ff_hot      UP      36.53 / 23.63 / 3.21 / 9.69       38.63 / 21.96 / 0.64 / 16.02
+ff_hot      DN      28.17 / 22.80 / 3.60 / 1.77       28.10 / 22.67 / 3.30 / 2.13
+ss_cold     UP      30.55 / 24.30 / 6.09 / 0.16       30.67 / 24.23 / 5.82 / 0.62
+ss_cold     DN      29.20 / 26.15 / 3.07 / -0.02      29.21 / 26.13 / 3.05 / 0.03
+sf          UP      33.43 / 24.72 / 8.10 / 0.61       33.78 / 24.52 / 7.31 / 1.96
+sf          DN      29.51 / 28.68 / 0.90 / -0.06      29.50 / 28.65 / 0.92 / -0.06
+fs          UP      35.18 / 23.45 / 2.30 / 9.44       37.14 / 21.48 / 0.06 / 15.60
+fs          DN      26.44 / 20.85 / 4.68 / 0.92       26.33 / 20.78 / 4.28 / 1.27
 ==========  ======  ================================  ================================
 
 - Hot (ff_hot, fs) the net charge is UP's tail: the off OUT cascode's source is left
   above cut-off after the bootstrap kick and drains into OUT for the rest of the cycle,
-  9.6 to 9.9 fC in 10 ns and 15.9 to 16.4 fC in 40 ns. DN's tail is 0.9 to 2.1 fC.
-- Cold (ss_cold, sf) the tails are small and UP's excess is switching charge, 5.2 to
-  7.6 fC against DN's 0.6 to 2.8 fC: the kick overshoots there.
-- UP's units' part is 1.8 to 3.9 fC below DN's cold and 0.8 to 2.6 fC above it hot,
+  9.4 to 9.7 fC in 10 ns and 15.6 to 16.0 fC in 40 ns. DN's tail is 0.9 to 2.1 fC.
+- Cold (ss_cold, sf) the tails are small and UP's excess is switching charge, 5.8 to
+  8.1 fC against DN's 0.9 to 3.1 fC: the kick overshoots there.
+- UP's units' part is 1.9 to 4.0 fC below DN's cold and 0.7 to 2.6 fC above it hot,
   so the two sides' pulses are not of one width at the skewed and extreme corners.
 
 The cancellation that sets all three is the fixed kick, which is what the steering

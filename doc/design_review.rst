@@ -246,7 +246,7 @@ figure. Findings 35 and 36 concern power-down, which is not built yet.
      - Open. Steering cascodes whose gates are kicked towards the rail while off, tried
        by path, left under 0.1 fC after a pulse at both rates but were not landed
        (design notes, "Steering cascodes with kicked gates"). The charge split shows the
-       landed circuit's tail: UP 16.35 fC and 15.90 fC at 25 MHz (ff_hot, fs, vpos 0),
+       landed circuit's tail: UP 16.02 fC and 15.60 fC at 25 MHz (ff_hot, fs, vpos 0),
        DN 2.1 fC at most.
      - the project's row narrow_net_charge_25mhz (300 ps pulses at 25 MHz, 10 fC or
        less) in both configurations, listed in signoff/pending; the charge bench prints
