@@ -82,7 +82,7 @@ Characteristics
 
 .. results: written by doc/results.tcl
 
-From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatrak_core.toml (verdict SIGNOFF PASS) and signoff/opatrak_skewed.toml (verdict SIGNOFF OPEN), commit c71f6b0, CI run of .ci/run on a clean clone, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and in the skewed configuration at sf (1.62 V, -40 C, high) and fs (1.98 V, 125 C, low), at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration. Rows named opatrak_skewed are those of the skewed configuration.
+From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatrak_core.toml (verdict SIGNOFF PASS) and signoff/opatrak_skewed.toml (verdict SIGNOFF OPEN), CI run of commit bad4055 (.ci/run on a clean clone), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and in the skewed configuration at sf (1.62 V, -40 C, high) and fs (1.98 V, 125 C, low), at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration. Rows named opatrak_skewed are those of the skewed configuration.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - status
    * - largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.016538
+     - 0.016521
      - %
      - ff_hot
      - met on the schematic
@@ -114,244 +114,280 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - (I_UP - I_DN) over their mean at VDD/2, fixed-seed mismatch
      - at most 1.5
-     - 0.76364
+     - 0.72501
      - %
      - tt, sigma of 50 samples
      - met on the schematic
    * - stretch: largest \|I_UP - I_DN\| over their mean over 0.5 V to VDD - 0.5 V, typical corner
      - at most 0.5
-     - 0.0014437
+     - 0.0014847
      - %
      - tt
      - met on the schematic (stretch)
    * - \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.9114
+     - 4.9741
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - mean supply power with the 20 uA reference, pulsing as for net_charge
      - at most 1.1
-     - 1.0273
+     - 1.0274
      - mW
      - tt vpos=0.5
      - met on the schematic
    * - output noise current at 1 MHz, both sources on, output at VDD/2, estimated from .noise
      - at most 10
-     - 6.913
+     - 6.9015
      - pA/rtHz
      - tt
      - met on the schematic
    * - phase margin of the replica loop
      - at least 55
-     - 63.353
+     - 63.582
      - deg
      - ff_hot vpos=0
      - met on the schematic
    * - phase margin of the idle-drain buffer in unity gain
      - at least 55
-     - 71.666
+     - 71.676
      - deg
      - ff_hot vpos=1
      - met on the schematic
    * - supply at 90% to the pump current within 1% of its final value
      - at most 50
-     - 25.32
+     - 25.34
      - us
      - tt vpos=1
      - met on the schematic
    * - supply at 90% to the replica drain within 5 mV of the output for good
      - at most 50
-     - 12.88
+     - 12.92
      - us
      - ff_hot vpos=1
      - met on the schematic
    * - supply at 90% to the idle drain within 5 mV of the output for good
      - at most 50
-     - 2.96
+     - 2.86
      - us
      - ss_cold vpos=1
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, typical corner, output at VDD/2
      - at least 90, at most 110
-     - 99.71
+     - 99.695
      - uA
      - tt
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 94.832
+     - 95.004
      - uA
      - ff_hot vpos=1
      - met on the schematic
    * - largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - 3.4515
+     - 3.4238
      - fC
-     - ss_cold vpos=0
+     - ss_cold vpos=1
      - met on the schematic
    * - unity-gain frequency of the replica loop, probed at the amplifier's sense gate alone
      - at least 2, at most 5
-     - 2.7242
+     - 2.7084
      - MHz
      - ff_hot vpos=1
      - met on the schematic
    * - largest change of I_UP or I_DN from its own value at VDD/2, over OUT from 0.4 V to VDD - 0.4 V
      - at most 1
-     - 0.76011
+     - 0.76009
      - %
      - ff_hot
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 8.2155
+     - 8.3236
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 90.41
+     - 90.366
      - uA
      - ff_hot vpos=0.5
      - met on the schematic
    * - \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 19.595
+     - 19.26
      - ps
      - ss_cold vpos=0.5
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 25 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 10.331
+     - 10.462
      - fC
      - ff_hot vpos=0
      - missed on the schematic
    * - UP's charge gain (Q(+100 ps) - Q(0)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 88.18
+     - 88.086
      - uA
      - ff_hot vpos=0
      - missed on the schematic
    * - DN's charge gain (Q(0) - Q(-100 ps)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 109.93
+     - 109.96
      - uA
      - ss_cold vpos=0.5
      - met on the schematic
    * - largest \|current into OUT\| with UP and DN low, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 50
-     - 0.41902
+     - 0.39498
      - nA
      - ff_hot
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter with SEL high, every corner and output position
      - at least 45, at most 55
-     - 48.553
+     - 48.591
      - uA
      - ff_hot sel=1 vpos=1
      - met on the schematic
    * - largest \|I_UP - I_DN\| over their mean with SEL high, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.015736
+     - 0.015761
      - %
      - ff_hot sel=1
      - met on the schematic
    * - \|net charge\| per cycle with SEL high, equal 300 ps UP and DN pulses at 100 MHz, on the loop filter
      - at most 10
-     - 6.6679
+     - 6.722
      - fC
      - ff_hot sel=1 vpos=0
      - met on the schematic
    * - SEL high: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 23.569
+     - 23.214
      - ps
      - ss_cold sel=1 vpos=0.5
      - missed on the schematic
    * - SEL high: largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - 1.6288
+     - 1.6081
      - fC
      - ss_cold sel=1 vpos=0
      - met on the schematic
    * - larger \|net charge\| of the cycles in which SEL rises and falls, each in the middle of equal 1 ns UP and DN pulses at 100 MHz
      - at most 10
-     - 5.1024
+     - 5.1774
      - fC
      - ff_hot vpos=0.5
      - met on the schematic
+   * - stretch: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz
+     - at most 3
+     - 8.3236
+     - fC
+     - ff_hot vpos=0
+     - missed on the schematic (stretch)
+   * - stretch: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
+     - at most 10
+     - 19.26
+     - ps
+     - ss_cold vpos=0.5
+     - missed on the schematic (stretch)
+   * - stretch: charge gain (Q(+50 ps) - Q(-50 ps)) / 100 ps on 150 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 164.88
+     - uA
+     - ss_cold vpos=0
+     - missed on the schematic (stretch)
    * - opatrak_core alone: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.016538
+     - 0.016521
      - %
      - ff_hot
      - met
    * - opatrak_skewed: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 6.3567
+     - 0.044289
      - %
-     - sf
-     - missed on the schematic
+     - fs
+     - met on the schematic
    * - opatrak_skewed: largest \|current into OUT\| with UP and DN low, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 50
-     - 0.48812
+     - 0.47276
      - nA
      - fs
      - met on the schematic
    * - opatrak_skewed: charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 94.633
+     - 94.942
      - uA
      - fs vpos=1
      - met on the schematic
    * - opatrak_skewed: \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.2135
+     - 4.3216
      - fC
      - fs vpos=0
      - met on the schematic
    * - opatrak_skewed: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 8.5118
+     - 8.6921
      - fC
      - fs vpos=0
      - met on the schematic
    * - opatrak_skewed: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 25 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 10.528
+     - 10.748
      - fC
      - fs vpos=0
      - missed on the schematic
    * - opatrak_skewed: charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 91.368
+     - 91.293
      - uA
      - fs vpos=0.5
      - met on the schematic
    * - opatrak_skewed: UP's charge gain (Q(+100 ps) - Q(0)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 88.928
+     - 88.775
      - uA
      - fs vpos=0
      - missed on the schematic
    * - opatrak_skewed: DN's charge gain (Q(0) - Q(-100 ps)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 91.517
+     - 91.611
      - uA
      - fs vpos=1
      - met on the schematic
    * - opatrak_skewed: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 34.169
+     - 33.233
      - ps
      - sf vpos=0.5
      - missed on the schematic
    * - opatrak_skewed: SEL high: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 37.801
+     - 36.951
      - ps
      - sf sel=1 vpos=0.5
      - missed on the schematic
+   * - opatrak_skewed: stretch: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz
+     - at most 3
+     - 8.6921
+     - fC
+     - fs vpos=0
+     - missed on the schematic (stretch)
+   * - opatrak_skewed: stretch: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
+     - at most 10
+     - 33.233
+     - ps
+     - sf vpos=0.5
+     - missed on the schematic (stretch)
+   * - opatrak_skewed: stretch: charge gain (Q(+50 ps) - Q(-50 ps)) / 100 ps on 150 ps pulses, on the loop filter
+     - at least 90, at most 110
+     - 178.93
+     - uA
+     - sf vpos=0
+     - missed on the schematic (stretch)
 
 .. results end
 
@@ -373,9 +409,9 @@ The same run, each row's figures at each corner: the least and the greatest over
      - ff_hot
      - unit
    * - updn_mismatch
-     - 0.001444
-     - 0.0001474
-     - 0.01654
+     - 0.001485
+     - 0.0006173
+     - 0.01652
      - %
    * - pump_current_low
      - 100.1
@@ -388,19 +424,19 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 99.69
      - uA
    * - mismatch_sigma
-     - 0.7636
+     - 0.725
      - not set here
      - not set here
      - %
    * - updn_mismatch_stretch
-     - 0.001444
+     - 0.001485
      - not set here
      - not set here
      - %
    * - net_charge
-     - 0.1444 to 0.316
-     - 0.3558 to 0.4476
-     - 3.217 to 4.911
+     - 0.2058 to 0.3355
+     - 0.3223 to 0.4045
+     - 3.39 to 4.974
      - fC
    * - power
      - 1.027
@@ -408,54 +444,54 @@ The same run, each row's figures at each corner: the least and the greatest over
      - not set here
      - mW
    * - noise
-     - 6.913
+     - 6.902
      - not set here
      - not set here
      - pA/rtHz
    * - pm_replica
-     - 65.83 to 67.1
-     - 70.15 to 71.42
-     - 63.35 to 64.95
+     - 66.11 to 67.38
+     - 70.83 to 72.82
+     - 63.58 to 65.22
      - deg
    * - pm_buffer
      - 71.89 to 80.89
-     - 72.1 to 81.3
-     - 71.67 to 80.55
+     - 72.12 to 81.31
+     - 71.68 to 80.55
      - deg
    * - startup_bias
-     - 25.24 to 25.32
-     - 23.62 to 23.68
-     - 23.9 to 24.02
+     - 25.24 to 25.34
+     - 23.62 to 23.7
+     - 23.92 to 24.04
      - us
    * - startup_replica
-     - 12.22 to 12.52
-     - 10.62 to 10.92
-     - 12.76 to 12.88
+     - 12.24 to 12.56
+     - 10.66 to 11.06
+     - 12.8 to 12.92
      - us
    * - startup_buffer
-     - 0.28 to 1.1
-     - 2.46 to 2.96
+     - 0.22 to 1.06
+     - 2.34 to 2.86
      - 0
      - us
    * - function_typical
-     - 99.71
+     - 99.7
      - not set here
      - not set here
      - uA
    * - function
-     - 98.42 to 99.71
-     - 99.34 to 100.3
-     - 94.83 to 98.29
+     - 98.48 to 99.7
+     - 99.48 to 100.3
+     - 95 to 98.28
      - uA
    * - model_agreement
-     - 0.7464 to 1.253
-     - 1.641 to 3.452
-     - 1.358 to 3.125
+     - 0.7346 to 1.19
+     - 1.742 to 3.424
+     - 1.322 to 3.042
      - fC
    * - replica_crossover
-     - 3.031 to 3.245
-     - 2.908 to 3.132
-     - 2.724 to 2.916
+     - 3.006 to 3.222
+     - 2.845 to 3.124
+     - 2.708 to 2.901
      - MHz
    * - headroom
      - 0.2011
@@ -463,74 +499,89 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0.7601
      - %
    * - narrow_net_charge
-     - 0.8187 to 1.488
-     - 1.156 to 1.362
-     - 2.998 to 8.215
+     - 0.9794 to 1.536
+     - 1.195 to 1.345
+     - 3.332 to 8.324
      - fC
    * - narrow_gain
-     - 99.93 to 100.1
-     - 108 to 108.6
-     - 90.41 to 93.39
+     - 99.87 to 100.1
+     - 108 to 108.5
+     - 90.37 to 93.34
      - uA
    * - turnoff_skew
-     - 0.6439 to 5.165
-     - 16.51 to 19.6
-     - 0.6307 to 13.68
+     - 0.5192 to 5.04
+     - 16.16 to 19.26
+     - 0.6825 to 13.49
      - ps
    * - narrow_net_charge_25mhz
-     - 0.1154 to 2.14
-     - 0.9112 to 1.452
-     - 0.696 to 10.33
+     - 0.1062 to 2.208
+     - 1.093 to 1.459
+     - 1.043 to 10.46
      - fC
    * - narrow_gain_up
-     - 97.97 to 99.19
-     - 106.6 to 107.4
-     - 88.18 to 93.2
+     - 97.87 to 98.94
+     - 106.5 to 107.1
+     - 88.09 to 92.86
      - uA
    * - narrow_gain_dn
      - 100.8 to 102.3
-     - 109.1 to 109.9
-     - 90.54 to 98.61
+     - 109.1 to 110
+     - 90.59 to 98.6
      - uA
    * - off_current
-     - 0.02744
-     - 0.02205
-     - 0.419
+     - 0.02731
+     - 0.02177
+     - 0.395
      - nA
    * - function_half
-     - 49.63 to 49.98
-     - 50.01 to 50.32
-     - 48.55 to 49.25
+     - 49.62 to 49.98
+     - 50.03 to 50.31
+     - 48.59 to 49.25
      - uA
    * - updn_mismatch_half
-     - 0.001421
-     - 0.0002095
-     - 0.01574
+     - 0.001463
+     - 0.0006141
+     - 0.01576
      - %
    * - narrow_net_charge_half
-     - 2.642 to 3.058
-     - 1.871 to 1.988
-     - 3.509 to 6.668
+     - 2.729 to 3.084
+     - 1.901 to 1.987
+     - 3.685 to 6.722
      - fC
    * - turnoff_skew_half
-     - 1.201 to 10.83
-     - 17.24 to 23.57
-     - 5.979 to 12.84
+     - 1.081 to 10.71
+     - 16.89 to 23.21
+     - 5.837 to 13.04
      - ps
    * - model_agreement_half
-     - 0.1474 to 1.051
-     - 0.6012 to 1.629
-     - 0.306 to 0.7527
+     - 0.1622 to 1.054
+     - 0.6359 to 1.608
+     - 0.2743 to 0.7342
      - fC
    * - sel_change
-     - 1.442 to 2.342
-     - 3.776 to 4.353
-     - 3.897 to 5.102
+     - 1.432 to 2.4
+     - 3.729 to 4.298
+     - 4.059 to 5.177
      - fC
+   * - narrow_net_charge_stretch
+     - 0.9794 to 1.536
+     - 1.195 to 1.345
+     - 3.332 to 8.324
+     - fC
+   * - turnoff_skew_stretch
+     - 0.5192 to 5.04
+     - 16.16 to 19.26
+     - 0.6825 to 13.49
+     - ps
+   * - narrow_gain_150ps_stretch
+     - 119.9 to 123.2
+     - 164.1 to 164.9
+     - 95.67 to 101.5
+     - uA
    * - opatrak_core: core_mismatch
-     - 0.001444
-     - 0.0001474
-     - 0.01654
+     - 0.001485
+     - 0.0006173
+     - 0.01652
      - %
 
 .. corners end
@@ -548,49 +599,61 @@ The skewed configuration of the same run, each row's figures at sf and fs, as ab
      - fs
      - unit
    * - updn_mismatch
-     - 6.357
-     - 0.04507
+     - 0.03406
+     - 0.04429
      - %
    * - off_current
-     - 0.02184
-     - 0.4881
+     - 0.02155
+     - 0.4728
      - nA
    * - function
-     - 96.75 to 97.35
-     - 94.63 to 98.64
+     - 99.59 to 100.2
+     - 94.94 to 98.61
      - uA
    * - net_charge
-     - 1.711 to 2.088
-     - 2.295 to 4.213
+     - 4.012 to 4.169
+     - 2.579 to 4.322
      - fC
    * - narrow_net_charge
-     - 1.797 to 1.885
-     - 2.171 to 8.512
+     - 3.759 to 3.898
+     - 2.699 to 8.692
      - fC
    * - narrow_net_charge_25mhz
-     - 1.924 to 2.141
-     - 0.05958 to 10.53
+     - 4.083 to 4.253
+     - 0.4885 to 10.75
      - fC
    * - narrow_gain
-     - 103.6 to 104
-     - 91.37 to 95.5
+     - 106.2 to 106.6
+     - 91.29 to 95.42
      - uA
    * - narrow_gain_up
-     - 101.7 to 102.1
-     - 88.93 to 94.33
+     - 106.6 to 107.3
+     - 88.78 to 93.78
      - uA
    * - narrow_gain_dn
-     - 105.5 to 105.8
-     - 91.52 to 102.1
+     - 105.8 to 106
+     - 91.61 to 102.1
      - uA
    * - turnoff_skew
-     - 31.51 to 34.17
-     - 9.435 to 31.25
+     - 30.62 to 33.23
+     - 9.522 to 31.37
      - ps
    * - turnoff_skew_half
-     - 12.07 to 37.8
-     - 0.05902 to 24.14
+     - 31.74 to 36.95
+     - 0.09142 to 24.21
      - ps
+   * - narrow_net_charge_stretch
+     - 3.759 to 3.898
+     - 2.699 to 8.692
+     - fC
+   * - turnoff_skew_stretch
+     - 30.62 to 33.23
+     - 9.522 to 31.37
+     - ps
+   * - narrow_gain_150ps_stretch
+     - 177.4 to 178.9
+     - 102.3 to 110.3
+     - uA
 
 .. skewed end
 
@@ -601,11 +664,11 @@ Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % c
 =======  =====  ======  =====  ======  ==============
 corner   UP on  UP off  DN on  DN off  turn-off skew
 =======  =====  ======  =====  ======  ==============
-tt       218    175     214    173     -4.7 ps
-ss_cold  290    230     278    244     -18.9 ps
-ff_hot   205    144     196    135     +1.4 ps
-sf       259    201     240    232     -35.3 ps
-fs       230    164     227    144     +12.3 ps
+tt       218    175     214    173     -4.6 ps
+ss_cold  289    230     278    244     -18.4 ps
+ff_hot   205    144     196    135     +1.3 ps
+sf       258    202     240    232     -34.2 ps
+fs       230    164     227    144     +12.5 ps
 =======  =====  ======  =====  ======  ==============
 
 .. delays end
@@ -629,14 +692,14 @@ Output noise current at 1 MHz by block, both sources on, OUT held at VDD/2, tt: 
 ==============================  ==========
 block                           pA/rtHz
 ==============================  ==========
-opatrak_core                    6.63
+opatrak_core                    6.62
 opatrak_bias                    1.44
-opatrak_filter                  1.35
-opatrak_replica_amp             0.0843
-opatrak_buffer                  0.00292
-opatrak_driver                  0.00155
-the testbench's resistors       0.00722
-all devices                     6.91
+opatrak_filter                  1.33
+opatrak_replica_amp             0.0865
+opatrak_buffer                  0.00296
+opatrak_driver                  0.00162
+the testbench's resistors       0.00724
+all devices                     6.9
 ==============================  ==========
 
 The five largest devices:
@@ -694,13 +757,13 @@ UP current, uA                                       100.2     100.7     99.59
 DN current, uA                                       100.2     100.7     99.59   
 UP current, SEL high, uA                             50.11     50.36     49.8    
 DN current, SEL high, uA                             50.11     50.36     49.79   
-UP turn-on delay, ps                                 229.9     299.4     219.3   
-UP turn-off delay, ps                                186.5     237.8     159.7   
+UP turn-on delay, ps                                 229.9     298.9     219.5   
+UP turn-off delay, ps                                186.6     238.2     159.6   
 DN turn-on delay, ps                                 235.7     295       220     
 DN turn-off delay, ps                                191.5     258.1     157.4   
-UP switching charge of a 300 ps pulse, fC            5.284     5.288     13.46   
-DN switching charge of a 300 ps pulse, fC            3.294     1.363     7.428   
-capacitance on OUT, fF                               311       294.8     351.7   
+UP switching charge of a 300 ps pulse, fC            5.342     5.224     13.62   
+DN switching charge of a 300 ps pulse, fC            3.293     1.365     7.428   
+capacitance on OUT, fF                               307.6     287.3     347.2   
 ===================================================  ========  ========  ========
 
 .. model end
