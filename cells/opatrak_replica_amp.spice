@@ -43,7 +43,7 @@ XMKP kb vgc UPR UPR sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=4
 XMRS vgcn VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1 uA
 XMRN vgcn vgcn vh VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of XMKN, so the diode keeps some V_DS at ff 125 C
 XRH vh VDIO VSS sky130_fd_pr__res_high_po w=0.69 l=65 $ 31 kohm, the native ratio adds the rest of the upper edge
-XRL VDIO vrl VSS sky130_fd_pr__res_high_po w=0.69 l=65 $ 31 kohm, about 25 mV of the lower edge
+XRL VDIO vrl VSS sky130_fd_pr__res_high_po w=0.69 l=98 $ 47 kohm, about 38 mV of the lower edge; at 31 kohm the catch held UPR at ss_cold with resistors low and REP sat 10 mV off OUT
 XMRP vgc vgc vrl vrl sky130_fd_pr__pfet_01v8_lvt w=140 l=1.5 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ the catch's density at 1.4 uA
 XMLS vlb VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.39 uA
 XMLD vlb vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
