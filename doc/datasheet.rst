@@ -82,7 +82,7 @@ Characteristics
 
 .. results: written by doc/results.tcl
 
-From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatrak_core.toml (verdict SIGNOFF PASS) and signoff/opatrak_skewed.toml (verdict SIGNOFF OPEN), CI run of commit bad4055 (.ci/run on a clean clone), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and in the skewed configuration at sf (1.62 V, -40 C, high) and fs (1.98 V, 125 C, low), at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration. Rows named opatrak_skewed are those of the skewed configuration.
+From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatrak_core.toml (verdict SIGNOFF PASS) and signoff/opatrak_skewed.toml (verdict SIGNOFF OPEN), CI run of commit f410308 (.ci/run on a clean clone), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low), and in the skewed configuration at sf (1.62 V, -40 C, high) and fs (1.98 V, 125 C, low), at output positions vpos 0, 0.5 and 1 (OUT at 0.5 V, VDD/2 and VDD - 0.5 V) where a row runs them. Every row simulates the extracted core (Magic, capacitance only) with the other blocks as schematics, which the status column calls the schematic. The core's own row, core_mismatch, runs in the same way in the second configuration. Rows named opatrak_skewed are those of the skewed configuration.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - status
    * - largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.016521
+     - 0.016526
      - %
      - ff_hot
      - met on the schematic
@@ -120,13 +120,13 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - stretch: largest \|I_UP - I_DN\| over their mean over 0.5 V to VDD - 0.5 V, typical corner
      - at most 0.5
-     - 0.0014847
+     - 0.0014945
      - %
      - tt
      - met on the schematic (stretch)
    * - \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.9741
+     - 4.9734
      - fC
      - ff_hot vpos=0
      - met on the schematic
@@ -144,7 +144,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - phase margin of the replica loop
      - at least 55
-     - 63.582
+     - 63.959
      - deg
      - ff_hot vpos=0
      - met on the schematic
@@ -168,7 +168,7 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - supply at 90% to the idle drain within 5 mV of the output for good
      - at most 50
-     - 2.86
+     - 2.88
      - us
      - ss_cold vpos=1
      - met on the schematic
@@ -180,19 +180,19 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 95.004
+     - 95.003
      - uA
      - ff_hot vpos=1
      - met on the schematic
    * - largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - 3.4238
+     - 3.4974
      - fC
      - ss_cold vpos=1
      - met on the schematic
    * - unity-gain frequency of the replica loop, probed at the amplifier's sense gate alone
      - at least 2, at most 5
-     - 2.7084
+     - 2.709
      - MHz
      - ff_hot vpos=1
      - met on the schematic
@@ -204,31 +204,31 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 8.3236
+     - 8.3229
      - fC
      - ff_hot vpos=0
      - met on the schematic
    * - charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 90.366
+     - 90.365
      - uA
      - ff_hot vpos=0.5
      - met on the schematic
    * - \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 19.26
+     - 19.259
      - ps
      - ss_cold vpos=0.5
      - met on the schematic
    * - \|net charge\| per cycle, equal 300 ps UP and DN pulses at 25 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 10.462
+     - 10.461
      - fC
      - ff_hot vpos=0
      - missed on the schematic
    * - UP's charge gain (Q(+100 ps) - Q(0)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 88.086
+     - 88.084
      - uA
      - ff_hot vpos=0
      - missed on the schematic
@@ -240,73 +240,73 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - largest \|current into OUT\| with UP and DN low, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 50
-     - 0.39498
+     - 0.39497
      - nA
      - ff_hot
      - met on the schematic
    * - charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter with SEL high, every corner and output position
      - at least 45, at most 55
-     - 48.591
+     - 48.592
      - uA
      - ff_hot sel=1 vpos=1
      - met on the schematic
    * - largest \|I_UP - I_DN\| over their mean with SEL high, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.015761
+     - 0.015766
      - %
      - ff_hot sel=1
      - met on the schematic
    * - \|net charge\| per cycle with SEL high, equal 300 ps UP and DN pulses at 100 MHz, on the loop filter
      - at most 10
-     - 6.722
+     - 6.7217
      - fC
      - ff_hot sel=1 vpos=0
      - met on the schematic
    * - SEL high: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 23.214
+     - 23.215
      - ps
      - ss_cold sel=1 vpos=0.5
      - missed on the schematic
    * - SEL high: largest \|Q_model - Q_transistors\| per cycle over phase errors from -2 ns to 2 ns
      - at most 5
-     - 1.6081
+     - 1.6002
      - fC
      - ss_cold sel=1 vpos=0
      - met on the schematic
    * - larger \|net charge\| of the cycles in which SEL rises and falls, each in the middle of equal 1 ns UP and DN pulses at 100 MHz
      - at most 10
-     - 5.1774
+     - 5.1771
      - fC
      - ff_hot vpos=0.5
      - met on the schematic
    * - stretch: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz
      - at most 3
-     - 8.3236
+     - 8.3229
      - fC
      - ff_hot vpos=0
      - missed on the schematic (stretch)
    * - stretch: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 10
-     - 19.26
+     - 19.259
      - ps
      - ss_cold vpos=0.5
      - missed on the schematic (stretch)
    * - stretch: charge gain (Q(+50 ps) - Q(-50 ps)) / 100 ps on 150 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 164.88
+     - 164.89
      - uA
      - ss_cold vpos=0
      - missed on the schematic (stretch)
    * - opatrak_core alone: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.016521
+     - 0.016526
      - %
      - ff_hot
      - met
    * - opatrak_skewed: largest \|I_UP - I_DN\| over their mean, output forced through 1 kohm over 0.5 V to VDD - 0.5 V
      - at most 2
-     - 0.044289
+     - 0.04428
      - %
      - fs
      - met on the schematic
@@ -318,73 +318,73 @@ From `signoff run` on signoff/opatrak.toml (verdict SIGNOFF OPEN), signoff/opatr
      - met on the schematic
    * - opatrak_skewed: charge gain (Q(+1 ns) - Q(-1 ns)) / 2 ns on the loop filter, every corner and output position
      - at least 90, at most 110
-     - 94.942
+     - 94.944
      - uA
      - fs vpos=1
      - met on the schematic
    * - opatrak_skewed: \|net charge\| per cycle, equal 1 ns UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 4.3216
+     - 4.3226
      - fC
      - fs vpos=0
      - met on the schematic
    * - opatrak_skewed: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 8.6921
+     - 8.692
      - fC
      - fs vpos=0
      - met on the schematic
    * - opatrak_skewed: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 25 MHz, on 10 pF + 5 kohm shunted by 1 pF
      - at most 10
-     - 10.748
+     - 10.746
      - fC
      - fs vpos=0
      - missed on the schematic
    * - opatrak_skewed: charge gain (Q(+100 ps) - Q(-100 ps)) / 200 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 91.293
+     - 91.292
      - uA
      - fs vpos=0.5
      - met on the schematic
    * - opatrak_skewed: UP's charge gain (Q(+100 ps) - Q(0)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 88.775
+     - 88.776
      - uA
      - fs vpos=0
      - missed on the schematic
    * - opatrak_skewed: DN's charge gain (Q(0) - Q(-100 ps)) / 100 ps on 300 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 91.611
+     - 91.623
      - uA
      - fs vpos=1
      - met on the schematic
    * - opatrak_skewed: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 33.233
+     - 33.227
      - ps
      - sf vpos=0.5
      - missed on the schematic
    * - opatrak_skewed: SEL high: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 20
-     - 36.951
+     - 36.95
      - ps
      - sf sel=1 vpos=0.5
      - missed on the schematic
    * - opatrak_skewed: stretch: \|net charge\| per cycle, equal 300 ps UP and DN pulses at 100 MHz
      - at most 3
-     - 8.6921
+     - 8.692
      - fC
      - fs vpos=0
      - missed on the schematic (stretch)
    * - opatrak_skewed: stretch: \|mean time between UP's and DN's output current falling through half its on-level\|, equal 300 ps pulses
      - at most 10
-     - 33.233
+     - 33.227
      - ps
      - sf vpos=0.5
      - missed on the schematic (stretch)
    * - opatrak_skewed: stretch: charge gain (Q(+50 ps) - Q(-50 ps)) / 100 ps on 150 ps pulses, on the loop filter
      - at least 90, at most 110
-     - 178.93
+     - 178.98
      - uA
      - sf vpos=0
      - missed on the schematic (stretch)
@@ -409,9 +409,9 @@ The same run, each row's figures at each corner: the least and the greatest over
      - ff_hot
      - unit
    * - updn_mismatch
-     - 0.001485
-     - 0.0006173
-     - 0.01652
+     - 0.001494
+     - 0.0001887
+     - 0.01653
      - %
    * - pump_current_low
      - 100.1
@@ -429,14 +429,14 @@ The same run, each row's figures at each corner: the least and the greatest over
      - not set here
      - %
    * - updn_mismatch_stretch
-     - 0.001485
+     - 0.001494
      - not set here
      - not set here
      - %
    * - net_charge
-     - 0.2058 to 0.3355
-     - 0.3223 to 0.4045
-     - 3.39 to 4.974
+     - 0.206 to 0.336
+     - 0.323 to 0.4
+     - 3.39 to 4.973
      - fC
    * - power
      - 1.027
@@ -449,9 +449,9 @@ The same run, each row's figures at each corner: the least and the greatest over
      - not set here
      - pA/rtHz
    * - pm_replica
-     - 66.11 to 67.38
-     - 70.83 to 72.82
-     - 63.58 to 65.22
+     - 66.4 to 67.65
+     - 69.89 to 70.8
+     - 63.96 to 65.58
      - deg
    * - pm_buffer
      - 71.89 to 80.89
@@ -465,33 +465,33 @@ The same run, each row's figures at each corner: the least and the greatest over
      - us
    * - startup_replica
      - 12.24 to 12.56
-     - 10.66 to 11.06
+     - 10.54 to 10.86
      - 12.8 to 12.92
      - us
    * - startup_buffer
      - 0.22 to 1.06
-     - 2.34 to 2.86
+     - 2.34 to 2.88
      - 0
      - us
    * - function_typical
-     - 99.7
+     - 99.69
      - not set here
      - not set here
      - uA
    * - function
-     - 98.48 to 99.7
+     - 98.48 to 99.69
      - 99.48 to 100.3
      - 95 to 98.28
      - uA
    * - model_agreement
-     - 0.7346 to 1.19
-     - 1.742 to 3.424
-     - 1.322 to 3.042
+     - 0.7344 to 1.193
+     - 1.735 to 3.497
+     - 1.324 to 3.042
      - fC
    * - replica_crossover
-     - 3.006 to 3.222
-     - 2.845 to 3.124
-     - 2.708 to 2.901
+     - 3.014 to 3.23
+     - 3.014 to 3.226
+     - 2.709 to 2.902
      - MHz
    * - headroom
      - 0.2011
@@ -499,29 +499,29 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 0.7601
      - %
    * - narrow_net_charge
-     - 0.9794 to 1.536
-     - 1.195 to 1.345
-     - 3.332 to 8.324
+     - 0.979 to 1.535
+     - 1.195 to 1.346
+     - 3.332 to 8.323
      - fC
    * - narrow_gain
      - 99.87 to 100.1
      - 108 to 108.5
-     - 90.37 to 93.34
+     - 90.36 to 93.34
      - uA
    * - turnoff_skew
-     - 0.5192 to 5.04
+     - 0.521 to 5.042
      - 16.16 to 19.26
-     - 0.6825 to 13.49
+     - 0.6836 to 13.5
      - ps
    * - narrow_net_charge_25mhz
-     - 0.1062 to 2.208
-     - 1.093 to 1.459
+     - 0.1063 to 2.209
+     - 1.092 to 1.459
      - 1.043 to 10.46
      - fC
    * - narrow_gain_up
      - 97.87 to 98.94
      - 106.5 to 107.1
-     - 88.09 to 92.86
+     - 88.08 to 92.85
      - uA
    * - narrow_gain_dn
      - 100.8 to 102.3
@@ -539,49 +539,49 @@ The same run, each row's figures at each corner: the least and the greatest over
      - 48.59 to 49.25
      - uA
    * - updn_mismatch_half
-     - 0.001463
-     - 0.0006141
-     - 0.01576
+     - 0.001472
+     - 0.0002502
+     - 0.01577
      - %
    * - narrow_net_charge_half
-     - 2.729 to 3.084
-     - 1.901 to 1.987
-     - 3.685 to 6.722
+     - 2.729 to 3.085
+     - 1.901 to 1.988
+     - 3.686 to 6.722
      - fC
    * - turnoff_skew_half
-     - 1.081 to 10.71
-     - 16.89 to 23.21
-     - 5.837 to 13.04
+     - 1.081 to 10.7
+     - 16.88 to 23.22
+     - 5.847 to 13.04
      - ps
    * - model_agreement_half
-     - 0.1622 to 1.054
-     - 0.6359 to 1.608
-     - 0.2743 to 0.7342
+     - 0.1627 to 1.053
+     - 0.6359 to 1.6
+     - 0.2746 to 0.7346
      - fC
    * - sel_change
-     - 1.432 to 2.4
-     - 3.729 to 4.298
-     - 4.059 to 5.177
+     - 1.428 to 2.4
+     - 3.723 to 4.298
+     - 4.06 to 5.177
      - fC
    * - narrow_net_charge_stretch
-     - 0.9794 to 1.536
-     - 1.195 to 1.345
-     - 3.332 to 8.324
+     - 0.979 to 1.535
+     - 1.195 to 1.346
+     - 3.332 to 8.323
      - fC
    * - turnoff_skew_stretch
-     - 0.5192 to 5.04
+     - 0.521 to 5.042
      - 16.16 to 19.26
-     - 0.6825 to 13.49
+     - 0.6836 to 13.5
      - ps
    * - narrow_gain_150ps_stretch
      - 119.9 to 123.2
      - 164.1 to 164.9
-     - 95.67 to 101.5
+     - 95.68 to 101.5
      - uA
    * - opatrak_core: core_mismatch
-     - 0.001485
-     - 0.0006173
-     - 0.01652
+     - 0.001494
+     - 0.0001887
+     - 0.01653
      - %
 
 .. corners end
@@ -599,59 +599,59 @@ The skewed configuration of the same run, each row's figures at sf and fs, as ab
      - fs
      - unit
    * - updn_mismatch
-     - 0.03406
-     - 0.04429
+     - 0.0001664
+     - 0.04428
      - %
    * - off_current
      - 0.02155
      - 0.4728
      - nA
    * - function
-     - 99.59 to 100.2
+     - 99.63 to 100.2
      - 94.94 to 98.61
      - uA
    * - net_charge
-     - 4.012 to 4.169
-     - 2.579 to 4.322
+     - 4.046 to 4.188
+     - 2.579 to 4.323
      - fC
    * - narrow_net_charge
-     - 3.759 to 3.898
-     - 2.699 to 8.692
+     - 3.771 to 3.905
+     - 2.698 to 8.692
      - fC
    * - narrow_net_charge_25mhz
-     - 4.083 to 4.253
-     - 0.4885 to 10.75
+     - 4.096 to 4.259
+     - 0.4901 to 10.75
      - fC
    * - narrow_gain
      - 106.2 to 106.6
-     - 91.29 to 95.42
+     - 91.29 to 95.41
      - uA
    * - narrow_gain_up
-     - 106.6 to 107.3
+     - 106.7 to 107.4
      - 88.78 to 93.78
      - uA
    * - narrow_gain_dn
      - 105.8 to 106
-     - 91.61 to 102.1
+     - 91.62 to 102
      - uA
    * - turnoff_skew
      - 30.62 to 33.23
-     - 9.522 to 31.37
+     - 9.524 to 31.36
      - ps
    * - turnoff_skew_half
-     - 31.74 to 36.95
-     - 0.09142 to 24.21
+     - 11.44 to 36.95
+     - 0.0908 to 24.2
      - ps
    * - narrow_net_charge_stretch
-     - 3.759 to 3.898
-     - 2.699 to 8.692
+     - 3.771 to 3.905
+     - 2.698 to 8.692
      - fC
    * - turnoff_skew_stretch
      - 30.62 to 33.23
-     - 9.522 to 31.37
+     - 9.524 to 31.36
      - ps
    * - narrow_gain_150ps_stretch
-     - 177.4 to 178.9
+     - 177.5 to 179
      - 102.3 to 110.3
      - uA
 
@@ -695,7 +695,7 @@ block                           pA/rtHz
 opatrak_core                    6.62
 opatrak_bias                    1.44
 opatrak_filter                  1.33
-opatrak_replica_amp             0.0865
+opatrak_replica_amp             0.0876
 opatrak_buffer                  0.00296
 opatrak_driver                  0.00162
 the testbench's resistors       0.00724
@@ -761,9 +761,9 @@ UP turn-on delay, ps                                 229.9     298.9     219.5
 UP turn-off delay, ps                                186.6     238.2     159.6   
 DN turn-on delay, ps                                 235.7     295       220     
 DN turn-off delay, ps                                191.5     258.1     157.4   
-UP switching charge of a 300 ps pulse, fC            5.342     5.224     13.62   
-DN switching charge of a 300 ps pulse, fC            3.293     1.365     7.428   
-capacitance on OUT, fF                               307.6     287.3     347.2   
+UP switching charge of a 300 ps pulse, fC            5.34      5.224     13.62   
+DN switching charge of a 300 ps pulse, fC            3.292     1.364     7.429   
+capacitance on OUT, fF                               307.6     287.2     347.2   
 ===================================================  ========  ========  ========
 
 .. model end

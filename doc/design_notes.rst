@@ -84,16 +84,39 @@ was pushed to 17 mV (entry "Rows of the switching on the landed circuit"), XMRB 
 into triode and the edge landed on VDIO.
 
 The catch pair is now short and wide (XMKP 240/1.5, XMRP 140/1.5 at the catch's
-density), and most of the edge's offset is the drop of a 31 kohm resistor (XRL) between
-VDIO and XMRP's source. The amplifier's current is unchanged. Probe window_op
-(``tclsh benches/probes/window_op.tcl signoff/opatrak_skewed.toml sf``, schematic,
-OUT at VDD/2) reads vgc at 88.3 mV, XMRB at 88.3 mV of V_DS against 42.3 mV of V_dsat
-and 0.83 uA, and UPR 7.9 mV below VDIO, inside the window. On the extracted core
-(``signoff sim`` of the dc bench, commit 6313bb4) the UP/DN mismatch reads 0.019 % at
-sf, 0.045 % at fs, 0.0014 % at tt, 0.00015 % at ss_cold and 0.017 % at ff_hot. The
-loop bench reads 66.2 to 67.5 deg and 3.01 to 3.22 MHz at tt, 70.8 to 71.9 deg at
-ss_cold and 63.6 to 65.3 deg at ff_hot, and the start-up bench at ss_cold 23.6, 10.9
-and 2.9 us (bias, replica, buffer).
+density), and most of the edge's offset is the drop of a resistor (XRL) between VDIO and
+XMRP's source. The amplifier's current is unchanged. On the extracted core (``signoff
+sim`` of the dc bench, commit 6313bb4, XRL at 31 kohm) the UP/DN mismatch read 0.019 %
+at sf, 0.045 % at fs, 0.0014 % at tt, 0.00015 % at ss_cold and 0.017 % at ff_hot, and
+the loop bench 66.2 to 67.5 deg and 3.01 to 3.22 MHz at tt, 70.8 to 71.9 deg at ss_cold
+and 63.6 to 65.3 deg at ff_hot.
+
+At 31 kohm ``make corners`` (commit bad4055) found the catch engaged at the crossing
+ss_cold_rc_low, where the resistor's drop is least: the loop bench read an offset of
+-6.9 to -9.6 mV between REP and OUT, a crossover of 2.01 to 2.33 MHz and 89 to 90 deg,
+and the replica never settled within 5 mV of OUT in the start-up bench (61 us, the
+window's length). The same offset, 0.1 mV, was already there at ss_cold. XRL is now
+47 kohm (commit f410308, schematic; the 31 kohm column is the same circuit with XRL at
+31 kohm unless marked):
+
+==========================  ===================================  ===================================
+bench and corner            31 kohm                              47 kohm
+==========================  ===================================  ===================================
+loop, ss_cold_rc_low,       -10.25 mV, 1.98 MHz, 90.0 deg        -0.035 mV, 3.63 MHz, 68.7 deg
+vpos 1
+loop, ss_cold, vpos 1       -0.13 mV, 2.95 MHz, 71.8 deg         -0.020 mV, 3.02 MHz, 70.9 deg
+                            (extracted, commit 6313bb4)
+startup replica,            61 us (never settled)                9.12 to 9.34 us
+ss_cold_rc_low
+window_op, sf               vgc 88.3 mV, XMRB 46.0 mV over       vgc 75.7 mV, XMRB 33.4 mV over
+                            V_dsat, UPR 7.9 mV below VDIO        V_dsat, UPR 5.7 mV below VDIO
+dc, sf, mismatch            0.019 % (extracted)                  0.00016 %
+==========================  ===================================  ===================================
+
+The larger drop lowers the edge by about 13 mV, which lets UP run a little higher when
+OUT starts near 0 V; the start-up bench at ss_cold and ff_hot reads as before (23.6 and
+23.9 us for the bias, 10.5 to 12.9 us for the replica). How far UP's current can rise at
+the lower edge at the hot corners was not run with a bench of the project's.
 
 Where each side's charge goes
 -----------------------------
@@ -875,6 +898,44 @@ ff_hot with OUT at 0.5 V, gives DN's group A 47.25 uA, UP's 49.09 uA and the row
   while off, and tt at vpos 1 drops to 93.67 uA, as above.
 
 The row's limit of 90 uA is met with 4.4 uA to spare on the extracted core.
+
+Crossings of the ranges, current circuit
+----------------------------------------
+
+``make corners`` on the circuit of commit f410308 (extracted core, benches at reltol
+1e-6, 40 bench runs) ran the dc, charge, loop, buffer, startup, function, narrow and
+narrow_function benches at the five crossings that CI does not run. Every row of the dc,
+loop, buffer, startup and function benches was met at every crossing. The figures of
+the rows that the switching sets:
+
+==============  ========  =================  =========  ========  =========
+crossing        function  narrow_gain        narrow     turnoff   power
+                least uA  uA                 charge fC  skew ps   mW
+==============  ========  =================  =========  ========  =========
+ff_hot_1v62     94.67     89.38 to 91.88     6.06       16.76     0.912
+ss_hot          95.17     97.91 to 101.61    7.16       47.04     0.906
+ss_cold_1v98    99.49     105.27 to 105.74   1.22       19.01     1.163
+ss_cold_rc_low  99.75     102.56 to 102.77   1.59       11.14     0.894
+ff_hot_rc_high  95.22     97.34 to 99.92     9.36       23.50     1.204
+==============  ========  =================  =========  ========  =========
+
+Misses, every one of them in the narrow-pulse and skew rows or in power at 1.98 V:
+
+- ff_hot_1v62: narrow_gain 89.38 uA (vpos 0.5), narrow_gain_up 86.93 uA (vpos 0),
+  narrow_gain_dn 89.55 uA (vpos 1). The fixed kick is 18 % smaller at 1.62 V.
+- ss_hot: turnoff_skew 47.04 ps and, with SEL high, 38.92 ps, both at vpos 0.
+- ss_cold_1v98: turnoff_skew_half 51.07 ps at vpos 0; power 1.163 mW.
+- ff_hot_rc_high: turnoff_skew 23.50 ps at vpos 0; power 1.204 mW. The specification
+  sets the power row at the typical corner only, where it reads 1.027 mW.
+- Stretch rows (gating nothing) miss at four crossings: net charge up to 9.36 fC, skew
+  up to 47.04 ps.
+
+The narrowest of the other margins: headroom 0.965 % at ss_hot (at most 1),
+replica_crossover 2.15 MHz at ss_hot, vpos 1 (at least 2), pm_replica 64.47 deg at
+ff_hot_1v62, pm_buffer 70.93 deg at ss_cold_rc_low, startup_bias 33.0 us at
+ff_hot_rc_high, net_charge 5.87 fC at ff_hot_rc_high. With XRL at 31 kohm the same run
+(commit bad4055) had missed startup_replica at ss_cold_rc_low (entry "Replica
+amplifier's window at 1.62 V and -40 C"); at 47 kohm it reads 9.16 to 9.38 us there.
 
 Crossings of the ranges, quiet-steering core
 --------------------------------------------

@@ -370,7 +370,9 @@ figure. Findings 35 and 36 concern power-down, which is not built yet.
        reference has no room, its gate vgc sits at 17 mV, the catch XMKP holds UPR at
        VDIO, and UP delivers 94.4 to 95.1 uA against DN's 100.3 to 100.8 uA (6.36 %).
      - high
-     - The catch pair is short and wide and most of the lower edge's offset is a resistor
-       drop below VDIO, so vgc keeps 88 mV at sf (design notes, "Replica amplifier's
-       window at 1.62 V and -40 C").
-     - updn_mismatch in signoff/opatrak_skewed.toml; probe window_op
+     - The catch pair is short and wide and most of the lower edge's offset is a 47 kohm
+       drop below VDIO, so vgc keeps 76 mV at sf, and the catch stays off at ss_cold
+       with resistors low, where 31 kohm let it hold UPR (design notes, "Replica
+       amplifier's window at 1.62 V and -40 C").
+     - updn_mismatch in signoff/opatrak_skewed.toml; probe window_op; the loop and
+       start-up benches at the crossing ss_cold_rc_low in make corners
