@@ -34,7 +34,7 @@ Cw_dl dl VSS 20f
 * Each catch sits in series with one output branch, so it draws nothing of its own. When UPR reaches its
 * end of the window the catch saturates and holds its branch to the other branch's minimum, 1.4 uA.
 XMKN jb vgcn UPR VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.9 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ native, so its gate stays below VDD at ff 125 C
-XMKP kb vgc UPR UPR sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide and L 1.5 for a low V_SG, so vgc stays 90 mV above VSS at sf -40 C
+XMKP kb vgc UPR UPR sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide and L 1.5 for a low V_SG, so vgc stays 76 mV above VSS at sf -40 C (probe window_op)
 
 * WINDOW REFERENCE
 * XMRS pushes 1 uA into VDIO through XRH and XMRP takes about as much back out through XRL, so VDIO carries almost no net current.
@@ -47,7 +47,7 @@ XRL VDIO vrl VSS sky130_fd_pr__res_high_po w=0.69 l=98 $ 47 kohm, about 38 mV of
 XMRP vgc vgc vrl vrl sky130_fd_pr__pfet_01v8_lvt w=140 l=1.5 ad=40.6 as=40.6 pd=280.58 ps=280.58 $ the catch's density at 1.4 uA
 XMLS vlb VBPA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.39 uA
 XMLD vlb vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRB vgc vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 0.82 uA; lvt, since vgc falls to 0.09 V at sf -40 C
+XMRB vgc vlb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8.4 l=2 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ 0.81 uA; lvt, since vgc falls to 0.076 V at sf -40 C
 Cw_vgcn vgcn VSS 20f
 Cw_vgc vgc VSS 20f
 

@@ -7,6 +7,7 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
+source [file join $root benches probes corner_header.tcl]
 set folder [file join $root build probes stack_op]
 file mkdir $folder
 
@@ -31,30 +32,11 @@ set corners {
     fs      signoff/opatrak_skewed.toml
 }
 
-proc fail {message} {
-    puts stderr "stack_op: $message"
-    exit 1
-}
-
 puts [format "%-8s %-6s %-13s %8s %8s %8s" corner out device vds_mv vdsat_mv margin_mv]
 foreach {corner config} $corners {
     if {[llength $argv] && $corner ni $argv} continue
     # CORNER HEADER
-    set run [file join $folder $corner]
-    # signoff sim exits non-zero when a row of the dc bench misses; only its deck is used here
-    catch {exec signoff sim $config dc --corner $corner --schematic --out $run 2>@1} output
-    set bench [file join $run spec dc $corner]
-    if {![file exists $bench/run.sp]} { fail "signoff sim wrote no run.sp at $corner: $output" }
-    set channel [open $bench/run.sp]
-    set header {}
-    set supply {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\.param vdd=([0-9.]+)} $line -> value] && $supply eq ""} { set supply $value }
-        if {[string match ".include cells.spice*" $line]} break
-        append header $line\n
-    }
-    close $channel
-    if {$supply eq ""} { fail "no supply in the $corner header" }
+    lassign [corner_header $config $corner [file join $folder $corner]] bench header supply
 
     foreach out [list 0.4 0.5 [expr {$supply - 0.5}] [expr {$supply - 0.4}]] {
         # DECK

@@ -11,28 +11,10 @@ if {[llength $argv] != 2} {
 }
 lassign $argv config corner
 cd $root
-
-proc fail {message} {
-    puts stderr "window_op: $message"
-    exit 1
-}
+source [file join $root benches probes corner_header.tcl]
 
 # CORNER HEADER
-# signoff sim exits non-zero when a row of the dc bench misses; only its deck is used here
-set run [file join $root build probes window_op $corner]
-catch {exec signoff sim $config dc --corner $corner --schematic --out $run 2>@1} output
-set bench [file join $run spec dc $corner]
-if {![file exists $bench/run.sp]} { fail "signoff sim wrote no run.sp at $corner: $output" }
-set channel [open $bench/run.sp]
-set header {}
-set supply {}
-foreach line [split [read $channel] \n] {
-    if {[regexp {^\.param vdd=([0-9.]+)} $line -> value] && $supply eq ""} { set supply $value }
-    if {[string match ".include cells.spice*" $line]} break
-    append header $line\n
-}
-close $channel
-if {$supply eq ""} { fail "no supply in the $corner header" }
+lassign [corner_header $config $corner [file join $root build probes window_op $corner]] bench header supply
 
 # DECK
 set device "@m.xdut.xpump.xamp.xmrb.msky130_fd_pr__nfet_01v8_lvt"
