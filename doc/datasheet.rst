@@ -19,17 +19,19 @@ simulations; its parameters come from block simulations at each corner.
 Pins
 ----
 
-=====  =========  ==========================================================
+=====  =========  ==========================================================================
 pin    direction  function
-=====  =========  ==========================================================
+=====  =========  ==========================================================================
 VDD    supply     1.62 V to 1.98 V
 VSS    supply     ground
 IREF   input      20 uA reference current into the pin, from VDD; about 0.75 V
-UP     input      UP request from the phase detector, CMOS level, active high
-DN     input      DN request from the phase detector, CMOS level, active high
+UP     input      UP request from the phase detector, CMOS level, active high; the timing
+                  and 300 ps figures assume the benches' drive, 100 ps edges through 1 kohm
+DN     input      DN request from the phase detector, CMOS level, active high; loads its
+                  driver more than UP does; the figures assume the same drive as UP's
 SEL    input      static CMOS level: low for 100 uA, high for 50 uA
 OUT    output     to the loop filter; 0.5 V to VDD - 0.5 V
-=====  =========  ==========================================================
+=====  =========  ==========================================================================
 
 Operating conditions
 --------------------
@@ -39,8 +41,11 @@ benches drive UP, DN and SEL with 100 ps edges through 1 kohm, feed the referenc
 source with 10 Mohm beside it, and load OUT with 10 pF in series with 5 kohm, shunted by
 1 pF.
 
-The pump serves phase-detector pulses down to 300 ps wide, so a phase detector's reset
-path must hold both outputs high for at least 300 ps. That width is what the
+The pump serves phase-detector pulses down to 300 ps wide from a phase detector that
+drives UP and DN at least as strongly as the benches do, so its reset path must hold
+both outputs high for at least 300 ps. With equal drive-2 standard-cell inverters
+(sky130_fd_sc_hd__inv_2) on the pins, the 300 ps rows fail at ss_cold: DN's heavier
+pin load narrows its pulse against UP's. That width is what the
 narrow-pulse rows run at every corner and output position (net charge of equal pulses,
 the gain for 100 ps of phase error, and each side's own gain). Each side's output current starts about 200 to
 290 ps after its pin rises (delay table below), so a narrower pulse delivers much less
@@ -659,7 +664,7 @@ The skewed configuration of the same run, each row's figures at sf and fs, as ab
 
 .. delays: written by doc/results.tcl
 
-Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing to its side's current at half its settled level (the last rise before its fall, so that a turn-on spike is not taken for it), and the turn-off skew, UP's current crossing less DN's in time (charge bench of the same run, sf and fs from the skewed configuration):
+Pin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing to its side's current at half its settled level (the last rise before its fall, so that a turn-on spike is not taken for it), and the turn-off skew, UP's current crossing less DN's in time, with the benches' drive (100 ps edges through 1 kohm on each pin; charge bench of the same run, sf and fs from the skewed configuration):
 
 =======  =====  ======  =====  ======  ==============
 corner   UP on  UP off  DN on  DN off  turn-off skew
@@ -866,9 +871,10 @@ opatrak_driver
    the IDLE-path gates: an always-on transmission gate and two inverters against three
    inverters, the gate standing in for one inverter's delay so that the two phases'
    mean delays match, with an output pair for each gate line of each group. Each
-   group's new path closes before its old one opens, and UP and DN turn off together
-   within 20 ps at tt, ss_cold and ff_hot (ss_cold is the narrowest margin), though not
-   at two crossings of the ranges with OUT at 0.5 V (design notes). Each output inverter
+   group's new path closes before its old one opens, and with the benches' drive UP and
+   DN turn off together within 20 ps at tt, ss_cold and ff_hot (ss_cold is the
+   narrowest margin), though not at two crossings of the ranges with OUT at 0.5 V
+   (design notes). Each output inverter
    has a wide series device on the edge that starts a pulse and a small holder at its
    idle level; in group B SEL turns them off and on, so that SEL high holds group B on
    IDLE, and in group A they are tied so that both groups load and delay alike.
@@ -888,7 +894,8 @@ Integration
   only the second group of each side, so the replica, the bias and the power stay as
   they are. The sel_change row holds the charge error of the cycle in which SEL changes.
 - Start-up. From a discharged loop filter with UP held, the bias, the replica servo and
-  the idle buffer settle within the start-up rows (under 26 us from the supply at 90 %).
+  the idle buffer settle within the start-up rows (under 26 us from the supply at 90 %
+  on the start-up bench's 10 us supply ramp; a faster ramp takes longer).
   The UP gate is clamped near VDIO, so that UP is not held off while OUT is near 0 V;
   the start-up bench starts from that state.
 - Logic. The pump has no synthesised logic. The switch driver and its SEL gating are

@@ -376,3 +376,9 @@ figure. Findings 35 and 36 concern power-down, which is not built yet.
        amplifier's window at 1.62 V and -40 C").
      - updn_mismatch in signoff/opatrak_skewed.toml; probe window_op; the loop and
        start-up benches at the crossing ss_cold_rc_low in make corners
+   * - 41
+     - Equal standard-cell inverters on UP and DN: DN's heavier pin load narrows its
+       pulse, and the 300 ps rows fail at ss_cold.
+     - medium
+     - The datasheet states the drive that its timing and 300 ps figures assume.
+     - no bench; datasheet text

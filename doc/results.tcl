@@ -320,7 +320,8 @@ replace_section $root/doc/datasheet.rst ".. delays: written by doc/results.tcl" 
     "\nPin-to-current delays in ps on 1 ns pulses, OUT at VDD/2, from each pin's 50 % crossing\
 to its side's current at half its settled level (the last rise before its fall, so that a\
 turn-on spike is not taken for it), and the turn-off skew, UP's current crossing less\
-DN's in time (charge bench of the same run, sf and fs from the skewed configuration):\n\n[delay_table]\n"
+DN's in time, with the benches' drive (100 ps edges through 1 kohm on each pin; charge\
+bench of the same run, sf and fs from the skewed configuration):\n\n[delay_table]\n"
 
 replace_section $root/doc/datasheet.rst ".. noise: written by doc/results.tcl" ".. noise end" \
     "\nOutput noise current at 1 MHz by block, both sources on, OUT held at VDD/2, tt: the root\
