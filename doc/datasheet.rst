@@ -907,6 +907,9 @@ Not verified
 
 - Noise in the pulsed pump: the noise figures are a static .noise estimate at tt only.
 - Phase-detector pulses narrower than 300 ps.
+- Drives on UP and DN other than the benches': no bench of the project's drives the pins
+  from standard cells or unequally, so the failure with equal inv_2 cells stated under
+  the operating conditions rests on runs outside the benches.
 - Mismatch other than at tt, VDD/2, with 50 fixed-seed samples (the mismatch_sigma row);
   the drawn core's mismatch follows the schematic's device sizes, since extraction is of
   capacitance only.
